@@ -1,0 +1,29 @@
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/krespur.toml
+
+.PHONY: all tables divider unit test relock clean
+
+all: tables divider
+
+# tables/ holds the committed copy; signoff compares it with this fresh build
+tables: build/tables/out/gmid_nmos.csv
+
+build/tables/out/gmid_nmos.csv: tools/tables.py krespur/ngspice.py
+	$(PYTHON) tools/tables.py --out build/tables/out --work build/tables
+
+divider: build/divider/divider.so
+
+build/divider/divider.so: rtl/divider.sv tools/build_divider.sh
+	bash tools/build_divider.sh
+
+unit: divider
+	$(PYTHON) -m pytest -q tests
+
+test: all unit
+	signoff run $(SIGNOFF_CONFIG)
+
+relock: divider
+	$(PYTHON) benches/relock.py --out doc/relock.md --work build/relock
+
+clean:
+	rm -rf build

@@ -1,0 +1,209 @@
+"""Whole-loop transient from cold start, with the band chosen from short VCO runs at the same corner."""
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from krespur import measure, ngspice, raw  # noqa: E402
+
+FREF = 25e6
+TARGET_N = 32
+STOP = 4.6e-6
+SPUR_WINDOW = 25 / FREF
+BAND_VOLTS = (0.3, 0.75)
+KVCO_STEP = 0.025
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def signoff_includes():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f'.include "{header}"\n.include "{netlist}"\n.include "{KIT_CELLS}"\n'
+
+
+def top_netlist(folder):
+    """The top level with the co-simulation library's path written out, as signoff does for its own decks."""
+    text = (ROOT / "cells/krespur.spice").read_text().replace("$ROOT", str(ROOT))
+    path = Path(folder) / "krespur.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def vco_frequency(includes, folder, band, vctrl, vdd, name):
+    """Free-running VCO with its loads: prescaler on ck, buf_8 with 100 fF on ck_out."""
+    deck = f"""* vco at band {band}, vctrl {vctrl:.4f} V
+{includes}
+vdd vdd 0 {vdd}
+vbuf vddbuf 0 {vdd}
+ven en 0 pwl 0 0 1n {vdd}
+vb0 band0 0 {(band & 1) * vdd}
+vb1 band1 0 {(band >> 1) * vdd}
+vctl ctl 0 {vctrl}
+rctl ctl vctrl 8.5k
+xvco vctrl band0 band1 en ck ck_out vdd 0 vco
+xpresc ck en ck2 vdd 0 presc
+cck2 ck2 0 5f
+xbuf clk ck_out vddbuf 0 sg13g2_buf_8
+cload clk 0 100f
+.ic v(vctrl)={vctrl}
+.option method=gear
+.tran 5p 40n 0 5p uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk)
+run
+wrdata {name}.txt v(clk)
+.endc
+"""
+    ngspice.run(deck, folder, name)
+    data = raw.read_wrdata(Path(folder) / f"{name}.txt", ["v(clk)"])
+    edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2)
+    edges = edges[edges > 15e-9]
+    if len(edges) < 8:
+        raise ngspice.SimulationError(f"vco at band {band}, {vctrl} V: {len(edges)} edges after 15 ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def band_table(includes, folder, vdd):
+    table = {}
+    for band in range(4):
+        table[band] = tuple(vco_frequency(includes, folder, band, volts, vdd, f"band{band}_{int(volts * 1000)}")
+                            for volts in BAND_VOLTS)
+        print(f"band{band}_f030_mhz = {table[band][0] / 1e6:.2f}")
+        print(f"band{band}_f075_mhz = {table[band][1] / 1e6:.2f}")
+    return table
+
+
+def kvco(includes, folder, band, vctrl, vdd):
+    upper = vco_frequency(includes, folder, band, vctrl + KVCO_STEP, vdd, "kvco_high")
+    lower = vco_frequency(includes, folder, band, vctrl - KVCO_STEP, vdd, "kvco_low")
+    return (upper - lower) / (2 * KVCO_STEP)
+
+
+def loop_deck(includes, folder, band, vdd, divide, stop, enable=None, reference=None):
+    """enable and reference are PWL/pulse sources in place of the cold-start ones."""
+    bits = "\n".join(f"vn{k} n{k} 0 {((divide >> k) & 1) * vdd}" for k in range(6))
+    enable = enable or f"pwl 0 0 1n {vdd}"
+    reference = reference or f"pulse(0 {vdd} 10n 1n 1n 19n 40n)"
+    return f"""* krespur loop from cold start, N = {divide}, band {band}
+{includes}
+.include "{top_netlist(folder)}"
+vdd vdd 0 pwl 0 0 1n {vdd}
+vbuf vddbuf 0 pwl 0 0 1n {vdd}
+ven en 0 {enable}
+vb0 band0 0 {(band & 1) * vdd}
+vb1 band1 0 {(band >> 1) * vdd}
+{bits}
+vref refsrc 0 {reference}
+rref refsrc ref_in 50
+ibias ibias 0 20u
+xpll ref_in ibias en band0 band1 n5 n4 n3 n2 n1 n0 clk_out vdd 0 krespur
+xbuf clk clk_out vddbuf 0 sg13g2_buf_8
+cload clk 0 100f
+.option method=gear
+.tran 20p {stop} 0 20p uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xpll.vctrl) v(xpll.cp_out) i(vdd)
+run
+wrdata loop.txt v(clk) v(xpll.vctrl) v(xpll.cp_out) i(vdd)
+.endc
+"""
+
+
+def read_loop(folder, vdd, divide):
+    data = raw.read_wrdata(Path(folder) / "loop.txt", ["v(clk)", "v(xpll.vctrl)", "v(xpll.cp_out)", "i(vdd)"])
+    edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2)
+    ends, freqs = measure.freq_per_window(edges, divide)
+    return data, ends, freqs
+
+
+def time_average(time, values, start, stop=None):
+    stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples from {start} to {stop} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def analyse(data, ends, freqs, divide, stop):
+    time, vctrl, cp_out = data["time"], data["v(xpll.vctrl)"], data["v(xpll.cp_out)"]
+    target = divide * FREF
+    start = stop - SPUR_WINDOW
+    return {
+        "lock": measure.lock_time(ends, freqs, target, 1e-3),
+        "error": measure.freq_error_pct(ends, freqs, target, stop - 1e-6),
+        "a25_vctrl": measure.tone_amplitude(time, vctrl, FREF, start, stop),
+        "a25_cp": measure.tone_amplitude(time, cp_out, FREF, start, stop),
+        "floor": measure.tone_amplitude(time, vctrl, FREF / 2, start, stop),
+        "vctrl": time_average(time, vctrl, start),
+        "idd_ma": -time_average(time, data["i(vdd)"], start) * 1e3,
+    }
+
+
+def time_slice(includes, folder, vdd, divide, stop):
+    begin = time.perf_counter()
+    log = ngspice.run(loop_deck(includes, folder, 1, vdd, divide, stop), folder, "loop")
+    seconds = time.perf_counter() - begin
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log) or re.search(r"(?i)timepoints\D*(\d+)", log)
+    print(f"slice_ns = {stop * 1e9:.0f}")
+    print(f"slice_wall_s = {seconds:.1f}")
+    print(f"slice_timepoints = {points.group(1) if points else 'unknown'}")
+    print(f"full_run_estimate_min = {seconds * STOP / stop / 60:.1f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--divide", type=int, default=TARGET_N)
+    parser.add_argument("--slice", type=float, help="run only this many ns of the loop at band 1 and report its cost")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    includes = signoff_includes()
+
+    if args.slice:
+        return time_slice(includes, folder / "slice", vdd, args.divide, args.slice * 1e-9)
+
+    table = band_table(includes, folder / "bands", vdd)
+    band = measure.choose_band(table, args.divide * FREF)
+    if band is None:
+        print(f"no band reaches {args.divide * FREF / 1e6:.0f} MHz with 3% margin", file=sys.stderr)
+        return 1
+    print(f"band = {band}")
+
+    ngspice.run(loop_deck(includes, folder / "loop", band, vdd, args.divide, STOP), folder / "loop", "loop")
+    data, ends, freqs = read_loop(folder / "loop", vdd, args.divide)
+    result = analyse(data, ends, freqs, args.divide, STOP)
+    gain = kvco(includes, folder / "kvco", band, result["vctrl"], vdd)
+    spur = measure.spur_dbc(gain, result["a25_vctrl"], FREF)
+    floor_margin = 20 * np.log10(result["a25_vctrl"] / result["floor"])
+
+    print(f"lock_time_us = {result['lock'] * 1e6:.4f}")
+    print(f"freq_error_pct = {result['error']:.5f}")
+    print(f"vctrl_locked_v = {result['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"a25_cp_out_uv = {result['a25_cp'] * 1e6:.3f}")
+    print(f"a25_vctrl_uv = {result['a25_vctrl'] * 1e6:.4f}")
+    print(f"a12p5_vctrl_uv = {result['floor'] * 1e6:.4f}")
+    print(f"floor_margin_db = {floor_margin:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"idd_ma = {result['idd_ma']:.4f}")
+    if floor_margin < 10:
+        print("the 12.5 MHz floor lies within 10 dB of the 25 MHz amplitude, so the spur figure is not resolved",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt presc a b
+.ends

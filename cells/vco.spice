@@ -1,0 +1,2 @@
+.subckt vco a b
+.ends

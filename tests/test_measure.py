@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from krespur import measure
+
+
+def uneven_time(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+# edges and frequency
+
+def test_edges_of_800mhz_sine():
+    t = uneven_time(20e-9, 4000)
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * 800e6 * t)
+    rising = measure.rising_edges(t, v, 0.6)
+    falling = measure.falling_edges(t, v, 0.6)
+    assert rising.size == 15
+    assert rising[0] == pytest.approx(1.25e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(0.625e-9, abs=2e-12)
+    assert np.allclose(measure.periods(rising), 1.25e-9, atol=2e-12)
+
+
+def test_freq_per_window_and_reference():
+    edges = np.arange(1, 401) / 800e6
+    times, freqs = measure.freq_per_window(edges, 32)
+    assert times.size == 12
+    assert np.allclose(freqs, 800e6)
+
+    reference = np.arange(0, 21) * 40e-9 + 3e-9
+    times, freqs = measure.freq_per_reference(edges, reference)
+    assert times.size == 12
+    assert np.allclose(freqs, 800e6)
+
+
+def test_lock_time_of_settling_record():
+    times = np.arange(1, 116) * 40e-9
+    freqs = 800e6 * (1 - 0.02 * np.exp(-times / 0.5e-6) * np.cos(2 * np.pi * times / 1.2e-6))
+    outside = np.abs(freqs / 800e6 - 1) > 1e-3
+    expected = times[np.nonzero(outside)[0][-1]]
+    assert measure.lock_time(times, freqs, 800e6, 1e-3) == pytest.approx(expected)
+    assert 1.0e-6 < expected < 2.0e-6
+    assert measure.lock_time(times, np.full(times.size, 800.2e6), 800e6, 1e-3) == 0.0
+    with pytest.raises(ValueError):
+        measure.lock_time(times, np.full(times.size, 801e6), 800e6, 1e-3)
+
+
+def test_freq_error_sign():
+    times = np.arange(1, 101) * 40e-9
+    freqs = np.where(times < 3e-6, 700e6, 801.6e6)
+    assert measure.freq_error_signed_pct(times, freqs, 800e6, 3.0e-6) == pytest.approx(0.2)
+    assert measure.freq_error_signed_pct(times, 1600e6 - freqs, 800e6, 3.0e-6) == pytest.approx(-0.2)
+    assert measure.freq_error_pct(times, 1600e6 - freqs, 800e6, 3.0e-6) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        measure.freq_error_pct(times, freqs, 800e6, 5e-6)
+
+
+# ripple and spur
+
+def test_tone_of_50uv_on_half_volt():
+    t = uneven_time(3e-6, 60000)
+    v = 0.5 + 50e-6 * np.sin(2 * np.pi * 25e6 * t + 0.7) + 20e-6 * np.sin(2 * np.pi * 400e6 * t)
+    a25 = measure.tone_amplitude(t, v, 25e6, 2e-6, 3e-6)
+    assert a25 == pytest.approx(50e-6, rel=0.02)
+    assert measure.tone_amplitude(t, v, 12.5e6, 2e-6, 3e-6) < 0.01 * a25
+    assert measure.tone_amplitude(t, v, 400e6, 2e-6, 3e-6) == pytest.approx(20e-6, rel=0.02)
+
+
+def test_tone_window_rules():
+    t = uneven_time(3e-6, 20000)
+    v = 0.5 + 50e-6 * np.sin(2 * np.pi * 25e6 * t)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v, 25e6, 2.5e-6, 3.5e-6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v, 25e6, 2e-6, 2.99e-6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, v, 25e6, 2e-6, 1e-6)
+
+
+def test_spur_known_value():
+    assert measure.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(20 * math.log10(2e-3), abs=1e-9)
+    assert measure.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(-53.979, abs=1e-3)
+    step = measure.spur_dbc(1e9, 200e-6, 25e6) - measure.spur_dbc(1e9, 100e-6, 25e6)
+    assert step == pytest.approx(6.0206, abs=1e-4)
+
+
+# band choice
+
+BANDS = {0: (460e6, 650e6), 1: (590e6, 830e6), 2: (760e6, 1070e6), 3: (900e6, 1260e6)}
+
+
+def test_band_just_above_midpoint():
+    # band 1 spans 590 to 830 MHz, geometric midpoint 699.6 MHz
+    assert measure.choose_band(BANDS, 705e6) == 1
+    assert measure.choose_band(BANDS, 800e6) == 2
+
+
+def test_band_above_every_midpoint():
+    assert measure.choose_band(BANDS, 1200e6) == 3
+    assert measure.choose_band(BANDS, 1240e6) is None
+
+
+def test_unequal_bands_in_both_orders():
+    wide, narrow = (500e6, 1000e6), (650e6, 760e6)
+    forward = {0: wide, 1: narrow}
+    backward = {1: narrow, 0: wide}
+    assert measure.choose_band(forward, 700e6) == 0
+    assert measure.choose_band(backward, 700e6) == 0
+    assert measure.reach_mhz(forward, 700e6) == pytest.approx(200.0)
+    assert measure.reach_mhz(backward, 700e6) == pytest.approx(200.0)
+
+
+def test_tie_takes_lowest_band():
+    table = {2: (600e6, 1000e6), 1: (600e6, 1000e6)}
+    assert measure.choose_band(table, 780e6) == 1
+
+
+def test_no_band_under_three_percent():
+    table = {0: (580e6, 700e6), 1: (710e6, 900e6)}
+    assert measure.choose_band(table, 705e6) is None
+    assert measure.reach_mhz(table, 705e6) == pytest.approx(-5.0)
+
+
+def test_reach_sign():
+    assert measure.reach_mhz(BANDS, 580e6) == pytest.approx(70.0)
+    assert measure.reach_mhz(BANDS, 920e6) == pytest.approx(150.0)
+    assert measure.reach_mhz({0: (600e6, 900e6)}, 580e6) == pytest.approx(-20.0)
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("table", [
+    {},
+    [(460e6, 650e6)],
+    {0: (650e6, 460e6)},
+    {0: (460e6, 460e6)},
+    {0: (460e6,)},
+    {0: ("low", 650e6)},
+    {0: (float("nan"), 650e6)},
+    {0: None},
+])
+def test_garbled_band_table(table):
+    with pytest.raises(ValueError):
+        measure.choose_band(table, 700e6)
+    with pytest.raises(ValueError):
+        measure.reach_mhz(table, 700e6)
+
+
+def test_garbled_series():
+    t = np.linspace(0, 1e-6, 101)
+    v = np.sin(2 * np.pi * 25e6 * t)
+    backward = t.copy()
+    backward[50], backward[51] = backward[51], backward[50]
+    broken = v.copy()
+    broken[10] = np.nan
+    for args in [(t[:0], v[:0]), (t[:1], v[:1]), (t, v[:-1]), (backward, v), (t, broken)]:
+        with pytest.raises(ValueError):
+            measure.rising_edges(*args, 0.0)
+        with pytest.raises(ValueError):
+            measure.tone_amplitude(*args, 25e6, 0.0, 1e-6)
+    with pytest.raises(ValueError):
+        measure.rising_edges(t, v, float("nan"))
+
+
+def test_too_few_edges():
+    with pytest.raises(ValueError):
+        measure.periods([1e-9])
+    with pytest.raises(ValueError):
+        measure.periods([2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.freq_per_window(np.arange(10) * 1.25e-9, 32)
+    with pytest.raises(ValueError):
+        measure.freq_per_reference(np.arange(10) * 1.25e-9, [0.0, 40e-9])
+    with pytest.raises(ValueError):
+        measure.lock_time([], [], 800e6, 1e-3)
+    with pytest.raises(ValueError):
+        measure.freq_error_pct([1e-6], [800e6], 800e6, 0.5e-6)
+
+
+@pytest.mark.parametrize("args", [(0, 1e-4, 25e6), (1e9, 0, 25e6), (1e9, -1e-4, 25e6), (1e9, 1e-4, float("nan"))])
+def test_garbled_spur_input(args):
+    with pytest.raises(ValueError):
+        measure.spur_dbc(*args)
