@@ -70,7 +70,11 @@ let headroom_up_src_mv = vecmin(dc1.hus) * 1000
 let headroom_up_cas_mv = vecmin(dc1.huc) * 1000
 let headroom_dn_src_mv = vecmin(hds) * 1000
 let headroom_dn_cas_mv = vecmin(hdc) * 1000
-compose headroom values $&headroom_up_src_mv $&headroom_up_cas_mv $&headroom_dn_src_mv $&headroom_dn_cas_mv
+let headroom = vector(4)
+let headroom[0] = headroom_up_src_mv
+let headroom[1] = headroom_up_cas_mv
+let headroom[2] = headroom_dn_src_mv
+let headroom[3] = headroom_dn_cas_mv
 let cp_headroom_min_mv = vecmin(headroom)
 print headroom_up_src_mv headroom_up_cas_mv headroom_dn_src_mv headroom_dn_cas_mv cp_headroom_min_mv
 .endc

@@ -8,9 +8,8 @@ the gate kick through the 24 to 36 um2 source devices disturbs vbp and vbn. The
 output reaches 50% of Icp 1.30 ns (up) and 0.82 ns (down) after the switch
 edge at ss_cold, and 90% after 3.1 and 2.6 ns.
 
-The reset delay of the PFD was lengthened to give a reset pulse of 4.6 ns at
-ss_cold (four inverters of L 1.5 um), which is 3.5 times the slower 50% turn-on.
-The drift also carries a tail charge out of each node after every pulse, which
-cancels only as far as the up and down nodes match. Smaller source devices
-would cut it but fail the 5% mismatch row, so the node clamp is left for a
-later revision.
+The first fix lengthened the PFD's reset pulse to 4.6 ns at ss_cold, 3.5 times
+the slower 50% turn-on. That removed the dead zone but left a tail charge after
+every pulse, and the pump gain stayed 22 to 37% above Icp (pumpgain-slope.md).
+The pump now steers a current that never stops between out and a dummy node held
+at out's level, so neither node drifts, and the reset pulse is back to 1.3 ns.
