@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/krespur.toml
 
-.PHONY: all tables divider unit test relock clean
+.PHONY: all tables divider unit test relock plots clean
 
 all: tables divider
 
@@ -24,6 +24,10 @@ test: all unit
 
 relock: divider
 	$(PYTHON) benches/relock.py --out doc/relock.md --work build/relock
+
+# LOOP_RUN names a loop bench's run folder, e.g. build/signoff/krespur/spec/loop/tt/loop
+plots:
+	$(PYTHON) tools/plots.py --out doc/plots --work build/plots $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ xbuf clk ck_out vddbuf 0 sg13g2_buf_8
 cload clk 0 100f
 .ic v(vctrl)={vctrl}
 .option method=gear
-.tran 5p 40n 0 5p uic
+.tran 5p 60n 0 5p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -66,9 +66,10 @@ wrdata {name}.txt v(clk)
     ngspice.run(deck, folder, name)
     data = raw.read_wrdata(Path(folder) / f"{name}.txt", ["v(clk)"])
     edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2)
-    edges = edges[edges > 15e-9]
+    # the bias settles in about 20 ns at ss_cold, so edges before 25 ns are dropped
+    edges = edges[edges > 25e-9]
     if len(edges) < 8:
-        raise ngspice.SimulationError(f"vco at band {band}, {vctrl} V: {len(edges)} edges after 15 ns")
+        raise ngspice.SimulationError(f"vco at band {band}, {vctrl} V: {len(edges)} edges after 25 ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
