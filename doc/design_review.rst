@@ -34,7 +34,7 @@ the first review, C1 and C2 from the second.
      - A plain cascoded pump stack leaves saturation at the ends of the control range at ss_hot.
      - high
      - Replica-bias pump whose amplifier holds a replica stack at vctrl, with its own stability row.
-     - The replica bench (replica_stability) and the cp bench without samples (cp_systematic, cp_headroom).
+     - The replica bench (replica_stability) and the cp bench without samples (cp_systematic, cp_headroom). The replica loop holds the up current to within 0.7% of the down current at every corner, but cp_headroom is still open (-134 mV at ss_hot).
    * - R5
      - Large switched mirror devices give a dead zone near 1 ns and a 25 MHz tail of about -33 dBc.
      - high
@@ -49,7 +49,7 @@ the first review, C1 and C2 from the second.
      - The filter's discharge could not be built from the filter's ports, and relock was never simulated.
      - medium
      - The pump holds the filter capacitor at 0 V while en is low and presets it while preset is high.
-     - ``make relock`` at tt, with results in the relock record (doc/relock.md).
+     - ``make relock`` at tt, writing doc/relock.md. It has not been run yet, so R7 is open.
    * - R8
      - The jitter budget does not close at ss_hot.
      - high
@@ -58,8 +58,8 @@ the first review, C1 and C2 from the second.
    * - R9
      - A ripple of 49 uV sits at the numerical floor of a transient at reltol 1e-3, and the loop run is long.
      - high
-     - reltol 1e-4 to 4.6 us, a 12.5 MHz floor figure, and a bench that fails when the floor is within 10 dB of the tone.
-     - The loop bench's floor check (project row spur_floor), a unit test recovering a 50 uV tone on 0.5 V, and the slice timing in doc/notes/loop-slice-timing.md.
+     - reltol 1e-4 to 4.6 us, and a 12.5 MHz floor figure that must lie 10 dB under the tone. Where it does not, the spur is reported as the bound that the floor sets.
+     - The project row spur_floor on the loop bench, a unit test recovering a 50 uV tone on 0.5 V, and the slice timing in doc/notes/loop-slice-timing.md. At tt the ripple (1.4 uV) lies under the floor (1.1 uV), so spur_floor is open (doc/notes/loop-spur-floor.md).
    * - R10
      - 100 aF from a 25 MHz net into vctrl or a notch midpoint alone gives -57 dBc, and the notch does not act on it.
      - high

@@ -17,7 +17,33 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), each from `signoff sim
+signoff/krespur.toml BENCH --corner C` on the commit that added this table. The
+loop figures at tt come from one whole-loop run. Figures at the other corners
+are in the CI log of `signoff run`.
+
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| Lock time from cold start, N = 32 | 4 us | 2.60 us | see CI | loop bench, schematic |
+| Frequency error after lock | 0.1% | 0.009% | see CI | loop bench, schematic |
+| Reference spur | -45 dBc | below -83 dBc (bound, ripple under the floor) | see CI | loop bench, schematic |
+| Supply current at 800 MHz | 2.5 mA | 1.92 mA | tt only | loop bench, schematic |
+| Locked vctrl | 0.3 to 0.75 V | 0.497 V | see CI | loop bench, schematic |
+| Reach of 580 MHz | 0 MHz | 122.9 MHz | 88.5 MHz (ss_hot) | tune bench, schematic |
+| Reach of 920 MHz | 0 MHz | 117.0 MHz | 52.3 MHz (ss_hot) | tune bench, schematic |
+| Pump mismatch, 30 samples | 5% | 3.06% | 3.84% (ss_cold) | cp bench, schematic |
+| Replica loop phase margin | 60 deg | 77.9 deg | 75.6 deg (ff_cold) | replica bench, schematic |
+| Phase margin at N = 24 and 36 | 45 deg | not built | | model |
+| Integrated jitter | 8 ps | not built | | model |
+
+The 25 MHz ripple on vctrl at tt is 1.4 uV, within 2 dB of the 12.5 MHz
+numerical floor (1.1 uV), so the spur at tt is reported as the bound that the
+floor sets. The twin-T attenuates 25 MHz by 78 dB at tt and by 20.5 dB at the
+worst corner (notch bench).
+
+![Lock at tt](doc/plots/lock_tt.png)
+
+![Loop filter response at tt](doc/plots/notch_tt.png)
 
 ## Blocks
 

@@ -1,0 +1,15 @@
+# Spur below the numerical floor at tt
+
+At tt the twin-T attenuates 25 MHz by 78 dB, and the loop run left 1.4 uV of
+25 MHz ripple on vctrl (205 uV at cp_out). Over the same window the 12.5 MHz
+amplitude, which has no source in the loop, was 1.1 uV, and the spectrum near it
+is flat from 11 to 14 MHz, so it is numerical noise of the transient at
+reltol 1e-4. Removing a linear trend and integrating the waveform on its own
+time points in place of a resampled grid gave the same figures, so the floor is
+in the waveform, not in the measurement.
+
+With the ripple within 10 dB of the floor the spur cannot be read from the
+ripple. The loop bench then reports the spur for a ripple 10 dB above the floor
+(-83 dBc at tt), which bounds it from above, prints spur_resolved = 0, and the
+spur_floor row fails and stays open. A tighter transient (trtol or reltol) can
+lower the floor at two to three times the run time.
