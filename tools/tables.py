@@ -105,7 +105,7 @@ def main():
     parser.add_argument("--out", default="tables")
     parser.add_argument("--work", default="build/tables")
     args = parser.parse_args()
-    Path(args.out).mkdir(exist_ok=True)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     for kind in ("nmos", "pmos"):
         rows = []
         for length in LENGTHS_UM:
