@@ -1,6 +1,7 @@
 """Relock at tt after enable is dropped and after the reference stops, recorded in a Markdown page."""
 import argparse
 import datetime
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -11,12 +12,13 @@ import loop  # noqa: E402
 from krespur import measure, ngspice  # noqa: E402
 
 VDD = 1.2
-LOCKED_AT = 2.6e-6
+LOCKED_AT = 3.0e-6  # the loop bench locks at 2.6 us at tt; 0.4 us more so that the loop has settled
 RELOCK_LIMIT = 4e-6
 CELLS = ("pfd", "cp", "lf", "vco", "presc")
 
 
 def includes(folder):
+    folder = folder.resolve()  # ngspice reads includes relative to each deck, so the paths are absolute
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(ngspice.corner_header("tt", 27, VDD) + ".option reltol=1e-4\n")
@@ -32,15 +34,8 @@ def relock_after(data, ends, freqs, resume):
     return measure.lock_time(ends[inside], freqs[inside], loop.TARGET_N * loop.FREF, 1e-3) - resume
 
 
-def run(work):
-    text = includes(work)
-    table = loop.band_table(text, work / "bands", VDD)
-    band = measure.choose_band(table, loop.TARGET_N * loop.FREF)
-    if band is None:
-        raise ValueError("no band reaches 800 MHz with 3% margin at tt")
-    results = []
-
-    # enable low for 500 ns after lock
+def enable_case(text, work, band):
+    """Enable low for 500 ns after lock: vctrl must fall under 50 mV, then relock within 4 us."""
     off, on = LOCKED_AT, LOCKED_AT + 500e-9
     stop = on + RELOCK_LIMIT + 0.5e-6
     enable = f"pwl 0 0 1n {VDD} {off} {VDD} {off + 1e-9} 0 {on} 0 {on + 1e-9} {VDD}"
@@ -49,10 +44,12 @@ def run(work):
     data, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
     held = data["v(xpll.vctrl)"][(data["time"] > on - 20e-9) & (data["time"] < on)].max()
     relock = relock_after(data, ends, freqs, on)
-    results.append(("enable low for 500 ns", f"vctrl before enable {held * 1e3:.1f} mV (limit 50 mV)",
-                    relock, held < 0.05 and relock < RELOCK_LIMIT))
+    return ("enable low for 500 ns", f"vctrl before enable {held * 1e3:.1f} mV (limit 50 mV)",
+            relock, held < 0.05 and relock < RELOCK_LIMIT)
 
-    # reference stopped for 1 us
+
+def reference_case(text, work, band):
+    """Reference stopped for 1 us and restarted: relock within 4 us."""
     halt, resume = LOCKED_AT, LOCKED_AT + 1e-6
     periods = int((halt - 10e-9) / 40e-9)
     edges = [f"{10e-9 + k * 40e-9 + dt:.4e} {level}" for k in range(periods)
@@ -65,7 +62,18 @@ def run(work):
     ngspice.run(loop.loop_deck(text, folder, band, VDD, loop.TARGET_N, stop, reference=reference), folder, "loop")
     data, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
     relock = relock_after(data, ends, freqs, resume)
-    results.append(("reference stopped for 1 us", "", relock, relock < RELOCK_LIMIT))
+    return ("reference stopped for 1 us", "", relock, relock < RELOCK_LIMIT)
+
+
+def run(work):
+    text = includes(work)
+    table = loop.band_table(text, work / "bands", VDD)
+    band = measure.choose_band(table, loop.TARGET_N * loop.FREF)
+    if band is None:
+        raise ValueError("no band reaches 800 MHz with 3% margin at tt")
+    with ThreadPoolExecutor(max_workers=2) as pool:  # the two transients are independent: one core each
+        cases = [pool.submit(enable_case, text, work, band), pool.submit(reference_case, text, work, band)]
+        results = [case.result() for case in cases]
     return band, results
 
 
@@ -77,7 +85,7 @@ def main():
     lines = ["# Relock at tt", "",
              "Written by `make relock` (benches/relock.py) from schematic transients at tt, N = 32.", ""]
     try:
-        band, results = run(Path(args.work))
+        band, results = run(Path(args.work).resolve())
     except (ValueError, ngspice.SimulationError) as error:
         lines += [f"The run failed: {error}", ""]
         Path(args.out).write_text("\n".join(lines))

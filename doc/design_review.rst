@@ -74,9 +74,9 @@ the first review, C1 and C2 from the second.
      - Coupling between separately extracted pfd, cp and lf is in no netlist, so 0.5 fF from refb to vctrl passes the spur row on a failing core.
      - high
      - The drawn core is placed and routed as one cell with its ref_in, refb, fb and vctrl routes, and is extracted whole with coupling capacitance.
-     - Pending: the drawn core is not built yet. The rule is part of the layout plan.
+     - Pending: the drawn core is not built yet. The rule stands in the pending list (core_coupling) until the core is drawn.
    * - C2
      - With the ring current falling with frequency, jitter at N = 24 rises to 8.1 ps at tt against 8 ps.
      - high
      - The band word switches the ring's load capacitance, so the ring current at 600 MHz stays near its 800 MHz value, and jitter is budgeted at N = 24.
-     - Pending: the model's jitter at N = 24 is not built yet.
+     - The tune bench at tt: 600 MHz falls in band 0 and 800 MHz in band 1, both near vctrl = 0.50 V, where the VCO draws 1.66 mA in either band. Pending: the model's jitter at N = 24 is not built yet.

@@ -13,3 +13,8 @@ limit is therefore set to 110 minutes, and CI runs the four corners in
 parallel. The PFD's two flip-flops (about 110 devices) and the pump (about 90)
 cost more than the ring itself per time point, so a leaner PFD is the first
 place to save time.
+
+Later runs on this machine were slower: a 300 ns slice took 447 s, and four
+corners run side by side did not finish within 110 minutes. The note on the
+loop bench over its time limit gives the cause (trtol lowered to 1 by the
+XSPICE devices) and the fix, which brings the slice to 229 s.
