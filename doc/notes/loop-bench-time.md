@@ -24,3 +24,11 @@ At 100, 200 and 300 ns vctrl differs between trtol 1 and 7 by 0.25, 0.04 and
 Fix: the loop deck sets `.option xtrtol=7`, the value ngspice uses without
 XSPICE devices. reltol stays at 1e-4. The 12.5 MHz floor figure that the bench
 prints is the check on what the larger step costs the spur measurement.
+
+The first 500 ns with trtol 1 took 1026 s, so the 200 ns after the 300 ns
+slice cost 2.9 s a nanosecond, twice the rate of the first 300 ns: once the
+ring runs near 800 MHz and the pump pulses every reference period, the step
+shrinks. At that rate even with xtrtol=7 a corner would take about 100 minutes
+on this machine, so the bench's limit is raised to 150 minutes and the pump-gain
+bench's to 30, and a leaner PFD (110 of the loop's 260 MOS devices) stays the
+first place to save time.
