@@ -17,18 +17,18 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), each from `signoff sim
-signoff/krespur.toml BENCH --corner C` on the commit that added this table. The
-loop figures at tt come from one whole-loop run. Figures at the other corners
-are in the CI log of `signoff run`.
+Figures from the schematic (no layout is drawn yet). The loop figures come from
+the loop bench in the `.ci/run` of commit "Bench time limits for this machine's
+speed" (`signoff run`, all four corners); the block figures from `signoff sim
+signoff/krespur.toml BENCH --corner C` and the same CI run.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Lock time from cold start, N = 32 | 4 us | 2.60 us | see CI | loop bench, schematic |
-| Frequency error after lock | 0.1% | 0.009% | see CI | loop bench, schematic |
-| Reference spur | -45 dBc | below -83 dBc (bound, ripple under the floor) | see CI | loop bench, schematic |
-| Supply current at 800 MHz | 2.5 mA | 1.92 mA | tt only | loop bench, schematic |
-| Locked vctrl | 0.3 to 0.75 V | 0.497 V | see CI | loop bench, schematic |
+| Lock time from cold start, N = 32 | 4 us | 2.60 us | 3.28 us (ss_cold) | loop bench, schematic |
+| Frequency error after lock | 0.1% | 0.0095% | 0.032% (ss_cold) | loop bench, schematic |
+| Reference spur | -45 dBc | below -82.5 dBc (bound, ripple near the floor) | -56.2 dBc (ss_cold) | loop bench, schematic |
+| Supply current at 800 MHz | 2.5 mA | 1.93 mA | tt only | loop bench, schematic |
+| Locked vctrl | 0.3 to 0.75 V | 0.498 V | 0.375 V (ss_cold) | loop bench, schematic |
 | Reach of 580 MHz | 0 MHz | 122.9 MHz | 88.5 MHz (ss_hot) | tune bench, schematic |
 | Reach of 920 MHz | 0 MHz | 117.0 MHz | 52.3 MHz (ss_hot) | tune bench, schematic |
 | Pump mismatch, 30 samples | 5% | 3.06% | 3.84% (ss_cold) | cp bench, schematic |
@@ -36,10 +36,12 @@ are in the CI log of `signoff run`.
 | Phase margin at N = 24 and 36 | 45 deg | not built | | model |
 | Integrated jitter | 8 ps | not built | | model |
 
-The 25 MHz ripple on vctrl at tt is 1.4 uV, within 2 dB of the 12.5 MHz
-numerical floor (1.1 uV), so the spur at tt is reported as the bound that the
-floor sets. The twin-T attenuates 25 MHz by 78 dB at tt and by 20.5 dB at the
-worst corner (notch bench).
+The 25 MHz ripple on vctrl at tt is 1.58 uV, 2.8 dB above the 12.5 MHz
+numerical floor (1.15 uV), so the spur at tt is reported as the bound that the
+floor sets. At the other corners the ripple stands 19 to 47 dB above the floor.
+The twin-T attenuates 25 MHz by 78 dB at tt and by 20.5 dB at the worst corner
+(notch bench). A loop corner takes about 110 minutes of one core on this
+machine (doc/notes/loop-bench-time.md).
 
 ![Lock at tt](doc/plots/lock_tt.png)
 

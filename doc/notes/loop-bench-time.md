@@ -26,9 +26,12 @@ XSPICE devices. reltol stays at 1e-4. The 12.5 MHz floor figure that the bench
 prints is the check on what the larger step costs the spur measurement.
 
 The first 500 ns with trtol 1 took 1026 s, so the 200 ns after the 300 ns
-slice cost 2.9 s a nanosecond, twice the rate of the first 300 ns: once the
-ring runs near 800 MHz and the pump pulses every reference period, the step
-shrinks. At that rate even with xtrtol=7 a corner would take about 100 minutes
-on this machine, so the bench's limit is raised to 150 minutes and the pump-gain
-bench's to 30, and a leaner PFD (110 of the loop's 260 MOS devices) stays the
-first place to save time.
+slice cost 2.9 s a nanosecond, twice the rate of the first 300 ns. With
+xtrtol=7, 600 ns took 704 s: 229 s for the first 300 ns and 1.6 s a nanosecond
+after it, about 110 time points a nanosecond once the ring runs near 800 MHz,
+at 12 ms a time point. That puts a whole corner at about 110 minutes on this
+machine, above the 40 to 70 minutes that the architecture estimates. The
+bench's limit is therefore 150 minutes and the pump-gain bench's 30. The same
+300 ns slice with trapezoidal integration took 194 s against 229 s with gear.
+A leaner PFD (110 of the loop's 260 MOS devices) is the first place to save
+time, since the cost of a time point goes with the number of devices.

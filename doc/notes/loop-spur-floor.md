@@ -13,3 +13,9 @@ ripple. The loop bench then reports the spur for a ripple 10 dB above the floor
 (-83 dBc at tt), which bounds it from above, prints spur_resolved = 0, and the
 spur_floor row fails and stays open. A tighter transient (trtol or reltol) can
 lower the floor at two to three times the run time.
+
+With xtrtol=7 (the note on the loop bench over its time limit), the `.ci/run` of
+the commit "Bench time limits for this machine's speed" gave at tt 1.58 uV of
+25 MHz ripple over a 1.15 uV floor (2.8 dB, bound -82.5 dBc). At ss_hot, ss_cold
+and ff_cold the ripple was 34, 99 and 7.6 uV, 19 to 47 dB above the floor, and
+the spur was resolved: -65.9, -56.2 and -74.1 dBc.
