@@ -18,7 +18,6 @@ CELLS = ("pfd", "cp", "lf", "vco", "presc")
 
 
 def includes(folder):
-    folder = folder.resolve()  # ngspice reads includes relative to each deck, so the paths are absolute
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(ngspice.corner_header("tt", 27, VDD) + ".option reltol=1e-4\n")
@@ -85,7 +84,7 @@ def main():
     lines = ["# Relock at tt", "",
              "Written by `make relock` (benches/relock.py) from schematic transients at tt, N = 32.", ""]
     try:
-        band, results = run(Path(args.work).resolve())
+        band, results = run(Path(args.work).resolve())  # ngspice reads includes relative to each deck
     except (ValueError, ngspice.SimulationError) as error:
         lines += [f"The run failed: {error}", ""]
         Path(args.out).write_text("\n".join(lines))

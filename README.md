@@ -17,10 +17,10 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). The loop figures come from
-the loop bench in the `.ci/run` of commit "Bench time limits for this machine's
-speed" (`signoff run`, all four corners); the block figures from `signoff sim
-signoff/krespur.toml BENCH --corner C` and the same CI run.
+Figures from the schematic (no layout is drawn yet), all from the `.ci/run` of
+commit "Bench time limits for this machine's speed" (`signoff run`, four corners,
+30 fixed-seed samples a corner for the pump mismatch). The tt column is its tt
+run, the last column the worst of its four corners.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
