@@ -1,5 +1,29 @@
 * krespur phase-frequency detector with reference input stage
 
+* true single-phase flip-flop with its data input tied high: qb falls on the rising ck,
+* and rst high pulls x low, which lifts qb. x is precharged while ck is low. While ck is
+* high x is not driven, and it may stay so for microseconds while the loop starts, so x
+* has weak keepers for that half: high after a set, low after a reset. qb is not driven
+* while ck is low and has a weak keeper from q.
+.subckt pfd_ff ck rst q vdd vss
+xp1 s1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; precharge is not timed: 20 ns to charge about 3 fF
+xp2 x ck s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rst in series, so a reset never fights the precharge
+xn1 x rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clears x in about 20 ps
+xp3 qb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; reset edge: lifts qb and the q inverter's gate quickly
+xn2 qb ck s2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; set edge: two in series, 1 um effective, same path on both sides
+xn3 s2 x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp4 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives the reset gate and the output stage, about 10 fF
+xn4 q qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk_p qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: W/L 0.6 against 7.7 for the set path, about 1/30 of its drive
+xk_n qb q vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: W/L 0.6 against 15 for p3, about 1/10 of its drive
+xkx_p x qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x high after a set against leakage of n1
+xkx_n1 x ck s3 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x low after a reset while ck is high: at ff, 125 C, 1.08 V
+xkx_n2 s3 qb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; p2's leakage lifted an unkept x to 0.53 V in 1.6 us
+cw_x x vss 1f
+cw_qb qb vss 1f
+cw_q q vss 2f
+.ends pfd_ff
+
 .subckt pfd ref_in fb en up upb dn dnb refb vdd vss
 
 * reference input stage
@@ -14,87 +38,27 @@ xfin1_p fb_i fb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xfin2_n fbb fb_i vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfin2_p fbb fb_i vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* up and down flip-flops
-xfug1_n0 fug1_s0 fu_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug1_n1 fu_a fu_d fug1_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug1_p0 fu_a fu_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug1_p1 fu_a fu_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug2_n0 fug2_s0 refb vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug2_n1 fug2_s1 clr fug2_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug2_n2 fu_b fu_a fug2_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug2_p0 fu_b fu_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug2_p1 fu_b clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug2_p2 fu_b refb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug3_n0 fug3_s0 fu_d vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug3_n1 fug3_s1 refb fug3_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug3_n2 fu_c fu_b fug3_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug3_p0 fu_c fu_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug3_p1 fu_c refb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug3_p2 fu_c fu_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug4_n0 fug4_s0 clr vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug4_n1 fu_d fu_c fug4_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug4_p0 fu_d fu_c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug4_p1 fu_d clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug5_n0 fug5_s0 fu_qb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug5_n1 qu fu_b fug5_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfug5_p0 qu fu_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug5_p1 qu fu_qb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug6_n0 fug6_s0 clr vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug6_n1 fug6_s1 fu_c fug6_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug6_n2 fu_qb qu fug6_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfug6_p0 fu_qb qu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug6_p1 fu_qb fu_c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfug6_p2 fu_qb clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg1_n0 fdg1_s0 fd_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg1_n1 fd_a fd_d fdg1_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg1_p0 fd_a fd_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg1_p1 fd_a fd_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg2_n0 fdg2_s0 fbb vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg2_n1 fdg2_s1 clr fdg2_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg2_n2 fd_b fd_a fdg2_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg2_p0 fd_b fd_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg2_p1 fd_b clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg2_p2 fd_b fbb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg3_n0 fdg3_s0 fd_d vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg3_n1 fdg3_s1 fbb fdg3_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg3_n2 fd_c fd_b fdg3_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg3_p0 fd_c fd_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg3_p1 fd_c fbb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg3_p2 fd_c fd_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg4_n0 fdg4_s0 clr vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg4_n1 fd_d fd_c fdg4_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg4_p0 fd_d fd_c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg4_p1 fd_d clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg5_n0 fdg5_s0 fd_qb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg5_n1 qd fd_b fdg5_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfdg5_p0 qd fd_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg5_p1 qd fd_qb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg6_n0 fdg6_s0 clr vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg6_n1 fdg6_s1 fd_c fdg6_s0 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg6_n2 fd_qb qd fdg6_s1 vss sg13_lv_nmos w=2.25u l=0.13u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xfdg6_p0 fd_qb qd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg6_p1 fd_qb fd_c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfdg6_p2 fd_qb clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* up and down flip-flops: each sets on its clock's rising edge and clears while rst is high
+xfu refb rst qu vdd vss pfd_ff
+xfd fbb rst qd vdd vss pfd_ff
 
 * reset with delay against dead zone
 xrs_n0 rs_s0 qd vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrs_n1 both qu rs_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrs_p0 both qu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p1 both qd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.5u sets the reset pulse, 1.3 ns at ss_cold
-xdl0_p dly0 both vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl1_n dly1 dly0 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl1_p dly1 dly0 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl2_n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl2_p dly2 dly1 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl3_n late dly2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl3_p late dly2 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.56u sets the reset pulse: 1.0 ns at tt, 1.57 ns at ss_hot into 10 fF, as before the flip-flops were changed
+xdl0_p dly0 both vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl1_n dly1 dly0 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl1_p dly1 dly0 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl2_n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl2_p dly2 dly1 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl3_n late dly2 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl3_p late dly2 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xren_n0 ren_s0 en vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xren_n1 clrb late ren_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xren_p0 clrb late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xren_p1 clrb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrclr_n clr clrb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrclr_p clr clrb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xren_n1 rst late ren_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xren_p0 rst late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xren_p1 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * complementary outputs, equal delay
 xuo1_n u_i qu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -125,7 +89,7 @@ xdk2_p dn dnb vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u p
 * estimated wire loads
 cw_refb refb vss 3f
 cw_fbb fbb vss 2f
-cw_clr clr vss 3f
+cw_rst rst vss 3f
 cw_up up vss 3f
 cw_upb upb vss 3f
 cw_dn dn vss 3f
