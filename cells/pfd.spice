@@ -1,24 +1,22 @@
 * krespur phase-frequency detector with reference input stage
 
-* true single-phase flip-flop with its data input tied high: qb falls on the rising ck,
-* and rst high pulls x low, which lifts qb. x is precharged while ck is low. While ck is
-* high x is not driven, and it may stay so for microseconds while the loop starts, so x
-* has weak keepers for that half: high after a set, low after a reset. qb is not driven
-* while ck is low and has a weak keeper from q.
+* true single-phase flip-flop with its data input tied high
+* x is not driven while ck is high, and ck can stay high for microseconds while the loop
+* starts, so x has weak keepers for that half period. qb has one for the other half.
 .subckt pfd_ff ck rst q vdd vss
-xp1 s1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; precharge is not timed: 20 ns to charge about 3 fF
-xp2 x ck s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rst in series, so a reset never fights the precharge
+xp1 s1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; precharge has 20 ns for about 3 fF
+xp2 x ck s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; rst in series keeps a reset from fighting the precharge
 xn1 x rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clears x in about 20 ps
-xp3 qb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; reset edge: lifts qb and the q inverter's gate quickly
-xn2 qb ck s2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; set edge: two in series, 1 um effective, same path on both sides
+xp3 qb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts qb quickly on a reset
+xn2 qb ck s2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; set path, 1 um in effect
 xn3 s2 x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp4 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives the reset gate and the output stage, about 10 fF
+xp4 q qb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 10 fF of reset gate and output stage
 xn4 q qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk_p qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: W/L 0.6 against 7.7 for the set path, about 1/30 of its drive
-xk_n qb q vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper: W/L 0.6 against 15 for p3, about 1/10 of its drive
-xkx_p x qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x high after a set against leakage of n1
-xkx_n1 x ck s3 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x low after a reset while ck is high: at ff, 125 C, 1.08 V
-xkx_n2 s3 qb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; p2's leakage lifted an unkept x to 0.53 V in 1.6 us
+xk_p qb q vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak keeper, about 1/30 of the set path's drive
+xk_n qb q vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak keeper, about 1/10 of p3's drive
+xkx_p x qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x high after a set
+xkx_n1 x ck s3 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x low after a reset while ck is high
+xkx_n2 s3 qb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; p2 leaks enough to set qb at ff, 125 C and 1.08 V
 cw_x x vss 1f
 cw_qb qb vss 1f
 cw_q q vss 2f
@@ -47,7 +45,7 @@ xrs_n0 rs_s0 qd vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u p
 xrs_n1 both qu rs_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrs_p0 both qu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p1 both qd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.56u sets the reset pulse: 1.0 ns at tt, 1.57 ns at ss_hot into 10 fF, as before the flip-flops were changed
+xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.56u sets the reset pulse, 1.0 ns at tt and 1.57 ns at ss_hot
 xdl0_p dly0 both vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdl1_n dly1 dly0 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdl1_p dly1 dly0 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u

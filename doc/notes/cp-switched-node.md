@@ -10,6 +10,6 @@ edge at ss_cold, and 90% after 3.1 and 2.6 ns.
 
 The first fix lengthened the PFD's reset pulse to 4.6 ns at ss_cold, 3.5 times
 the slower 50% turn-on. That removed the dead zone but left a tail charge after
-every pulse, and the pump gain stayed 22 to 37% above Icp (pumpgain-slope.md).
+every pulse, and the pump gain stayed 22 to 37% above Icp (note "Pump gain above Icp").
 The pump now steers a current that never stops between out and a dummy node held
 at out's level, so neither node drifts, and the reset pulse is back to 1.3 ns.

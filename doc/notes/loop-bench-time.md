@@ -35,3 +35,31 @@ bench's limit is therefore 150 minutes and the pump-gain bench's 30. The same
 300 ns slice with trapezoidal integration took 194 s against 229 s with gear.
 A leaner PFD (110 of the loop's 260 MOS devices) is the first place to save
 time, since the cost of a time point goes with the number of devices.
+
+## Leaner PFD and trapezoidal integration
+
+A profile of a 40 ns slice (perf, ngspice at tt) put 53% of the time in the
+evaluation of the PSP transistor model and 16% more in the maths library calls
+that it makes, so the cost of a time point goes with the number of transistors.
+The PFD's flip-flops were changed to true single-phase cells with keepers,
+66 devices in the PFD in place of 110 (the note on the PFD flip-flop node).
+
+100 ns from cold start at tt, band 1, run two at a time on this machine while
+other benches ran:
+
+| Deck | Wall time | Time points | Iterations |
+|---|---|---|---|
+| 7474-style PFD, gear | 76.1 s | 8,281 | 28,592 |
+| new PFD, gear (run beside it) | 65.5 s | 8,233 | 28,382 |
+| new PFD, gear | 56.5 s | 8,233 (1,508 rejected) | 28,382 |
+| new PFD, trapezoidal (run beside it) | 47.0 s | 6,430 (663 rejected) | 22,701 |
+
+The loop deck now integrates with the trapezoidal rule. Together the two
+changes take about 30% off a time point's cost and the number of points.
+
+The four corners were then run side by side (`signoff sim signoff/krespur.toml
+loop --corner C -j 1`), with the relock transients and a gear run at tt beside
+them, seven simulations on eight cores. Each bench, band runs and gain runs
+included, took 59 minutes at tt, 47 at ss_hot, 54 at ss_cold and 65 at ff_cold,
+where the ring runs fastest for the same vctrl. The bench's limit is now
+100 minutes.

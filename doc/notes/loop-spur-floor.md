@@ -19,3 +19,10 @@ the commit "Bench time limits for this machine's speed" gave at tt 1.58 uV of
 25 MHz ripple over a 1.15 uV floor (2.8 dB, bound -82.5 dBc). At ss_hot, ss_cold
 and ff_cold the ripple was 34, 99 and 7.6 uV, 19 to 47 dB above the floor, and
 the spur was resolved: -65.9, -56.2 and -74.1 dBc.
+
+With the PFD's new flip-flops and trapezoidal integration (note "Loop bench
+over its time limit"), `signoff sim signoff/krespur.toml loop` at each corner
+gave at tt 1.34 uV of ripple over a 0.91 uV floor (3.4 dB, bound -84.5 dBc).
+At ss_hot, ss_cold and ff_cold the ripple was 35, 98 and 8.7 uV over floors of
+0.55, 0.56 and 1.22 uV, 36, 45 and 17 dB above them, and the spur was resolved
+at -65.6, -56.3 and -72.9 dBc. The row stays open at tt.

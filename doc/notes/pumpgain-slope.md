@@ -6,7 +6,7 @@ within 100 ps of zero offset), but the charge per period rises faster than
 34.5 uA at ff_cold, and the worst local slope (least squares over 7 steps) is
 37% and 22% above 30 uA. The charge at zero offset is -32 fC and -21 fC.
 
-The likely cause is the same node drift as in cp-switched-node.md. Each pulse
+The likely cause is the same node drift as in the note "Slow turn-on of the source-switched pump". Each pulse
 lasts about 4.6 ns, the current is still settling at its end (32 uA and rising
 at ss_cold), and the gate kicks on vbp and vbn depend on the overlap of the up
 and down pulses. The negative charge at zero offset is the unequal tail of the
@@ -51,3 +51,19 @@ within 3% of 30 uA. The remaining error is a local ripple of about 10% in the
 PFD's own width difference changes by 31 to 33 ps per 30 ps step, and the reset
 NAND is not symmetric in its two inputs. A run of the first 16 steps with a 20 ps
 maximum step showed the same ripple, so it is not only the testbench's 100 ps step.
+
+## After the change of flip-flops
+
+The PFD's 7474-style flip-flops were replaced by true single-phase cells (the
+note on the PFD flip-flop node), with the reset chain lengthened to keep the
+reset pulse. `signoff sim signoff/krespur.toml pumpgain` on the tree of the
+commit that made that change gave:
+
+| Corner | Slope error | Flat steps | Charge at zero offset |
+|---|---|---|---|
+| ss_cold | 10.9% | 0 | -9.6 fC |
+| ff_cold | 9.9% | 0 | -3.7 fC |
+
+The local ripple is smaller. The cause was not studied further; the new cells
+set through one stage and one inverter, where the NAND cells set through two
+gates, so their output edges come at more even delays.

@@ -14,7 +14,7 @@ The reference current is now set by the drop across xrpt between two diodes
 of unequal current density, which grows 1.5 to 1.6 times over the same two
 corners. The mirrors from that reference use L 1.5 um, because at L 1 um their
 higher drain voltage at ff_cold added about 10% to the limit, and the starving
-mirrors use L 0.26 um (vco-mirror-vds.md).
+mirrors use L 0.26 um (note "NMOS starving bias short at ss_cold").
 
 Band 3 now runs at 1008 MHz at 0.75 V at ss_cold (reach_920 88 MHz) and at
 1877 MHz with vctrl at vdd at ff_cold, 22 MHz inside the limit.
