@@ -111,9 +111,9 @@ xpll ref_in ibias en band0 band1 n5 n4 n3 n2 n1 n0 clk_out vdd 0 krespur
 xbuf clk clk_out vddbuf 0 sg13g2_buf_8
 cload clk 0 100f
 * the divider's bridges make ngspice cut trtol from 7 to 1, which doubles the run time at the
-* same output; xtrtol keeps 7. Trapezoidal integration takes 17% fewer points than gear here.
-* The 12.5 MHz floor figure shows what both cost the spur measurement.
-.option method=trap xtrtol=7
+* same output; xtrtol keeps 7. The trapezoidal rule is faster but left an 8 times higher
+* 12.5 MHz floor at tt, so gear stays.
+.option method=gear xtrtol=7
 .tran 20p {stop} 0 20p uic
 .control
 set wr_singlescale

@@ -59,7 +59,7 @@ the first review, C1 and C2 from the second.
      - A ripple of 49 uV sits at the numerical floor of a transient at reltol 1e-3, and the loop run is long.
      - high
      - reltol 1e-4 to 4.6 us, and a 12.5 MHz floor figure that must lie 10 dB under the tone. Where it does not, the spur is reported as the bound that the floor sets.
-     - The project row spur_floor on the loop bench, a unit test recovering a 50 uV tone on 0.5 V, and the slice timing in the note "Loop bench run time". In the loop runs of the commit that changed the PFD's flip-flops, the ripple at tt (1.34 uV) lies only 3.4 dB above the floor (0.91 uV), so spur_floor is open (note "Spur below the numerical floor at tt"). At ss_hot, ss_cold and ff_cold it is resolved by 17 to 45 dB.
+     - The project row spur_floor on the loop bench, a unit test recovering a 50 uV tone on 0.5 V, and the slice timing in the note "Loop bench run time". With the 7474-style PFD the ripple at tt lay only 2.8 dB above the floor. With the single-phase PFD and gear integration it lies 20.4 dB above it at tt (note "Spur below the numerical floor at tt").
    * - R10
      - 100 aF from a 25 MHz net into vctrl or a notch midpoint alone gives -57 dBc, and the notch does not act on it.
      - high

@@ -54,12 +54,19 @@ other benches ran:
 | new PFD, gear | 56.5 s | 8,233 (1,508 rejected) | 28,382 |
 | new PFD, trapezoidal (run beside it) | 47.0 s | 6,430 (663 rejected) | 22,701 |
 
-The loop deck now integrates with the trapezoidal rule. Together the two
-changes take about 30% off a time point's cost and the number of points.
+Together the two changes take about 30% off a time point's cost and the
+number of points.
 
 The four corners were then run side by side (`signoff sim signoff/krespur.toml
 loop --corner C -j 1`), with the relock transients and a gear run at tt beside
 them, seven simulations on eight cores. Each bench, band runs and gain runs
 included, took 59 minutes at tt, 47 at ss_hot, 54 at ss_cold and 65 at ff_cold,
-where the ring runs fastest for the same vctrl. The bench's limit is now
-100 minutes.
+where the ring runs fastest for the same vctrl.
+
+The trapezoidal rule was not kept. The gear run at tt beside them, with the
+same PFD, took 78 minutes but left a 12.5 MHz floor of 0.11 uV on vctrl
+against 0.91 uV with the trapezoidal rule. Between 5 and 15 MHz the trapezoidal
+run's spectrum stood at 0.4 to 0.9 uV (7.5 uV at 5 MHz) and the gear run's at
+0.1 to 0.7 uV. The 25 MHz ripple at tt is only about 1.2 uV, so the
+trapezoidal rule cannot resolve it. The loop deck stays on gear with trtol 7,
+and the bench's limit is 130 minutes.

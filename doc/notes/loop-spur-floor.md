@@ -25,4 +25,10 @@ over its time limit"), `signoff sim signoff/krespur.toml loop` at each corner
 gave at tt 1.34 uV of ripple over a 0.91 uV floor (3.4 dB, bound -84.5 dBc).
 At ss_hot, ss_cold and ff_cold the ripple was 35, 98 and 8.7 uV over floors of
 0.55, 0.56 and 1.22 uV, 36, 45 and 17 dB above them, and the spur was resolved
-at -65.6, -56.3 and -72.9 dBc. The row stays open at tt.
+at -65.6, -56.3 and -72.9 dBc.
+
+Those runs used the trapezoidal rule. A gear run at tt with the same PFD
+(otherwise the loop bench as committed) gave 1.19 uV of ripple over a floor of
+0.11 uV, 20.4 dB, and a resolved spur of -92.1 dBc. The floor of the earlier
+gear runs (1.15 uV) came with the 7474-style PFD. The loop deck stays on gear,
+and the row is met at tt in that run.
