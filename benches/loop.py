@@ -19,6 +19,7 @@ SPUR_WINDOW = 25 / FREF
 BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
+INTEGRATION = "gear"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -113,7 +114,7 @@ cload clk 0 100f
 * the divider's bridges make ngspice cut trtol from 7 to 1, which doubles the run time at the
 * same output; xtrtol keeps 7. The trapezoidal rule is faster but left an 8 times higher
 * 12.5 MHz floor at tt, so gear stays.
-.option method=gear xtrtol=7
+.option method={INTEGRATION} xtrtol=7
 .tran 20p {stop} 0 20p uic
 .control
 set wr_singlescale

@@ -90,7 +90,7 @@ def main():
         Path(args.out).write_text("\n".join(lines))
         print(error, file=sys.stderr)
         return 1
-    lines += [f"Band {band}, run on {datetime.date.today().isoformat()}.", "",
+    lines += [f"Band {band}, run on {datetime.date.today().isoformat()}, with the loop deck's {loop.INTEGRATION} integration.", "",
               "| Case | Relock (us) | Limit (us) | Other | Result |", "|---|---|---|---|---|"]
     for case, other, relock, passed in results:
         lines.append(f"| {case} | {relock * 1e6:.2f} | {RELOCK_LIMIT * 1e6:.0f} | {other} | {'met' if passed else 'missed'} |")

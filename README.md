@@ -17,21 +17,18 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). The loop rows come from
-`signoff sim signoff/krespur.toml loop --corner C` at each of the four corners,
-run on the tree of commit "PFD on true single-phase flip-flops with keepers".
-The other rows come from the `.ci/run` of commit "Bench time limits for this
-machine's speed" (30 fixed-seed samples a corner for the pump mismatch), whose
-tune, cp, replica and notch benches do not contain the PFD. The last column is
-the worst of the four corners.
+Figures from the schematic (no layout is drawn yet), all from the `.ci/run` of
+commit "Loop deck back on gear integration" (`signoff run`, four corners, 30
+fixed-seed samples a corner for the pump mismatch). The tt column is its tt
+run, the last column the worst of its four corners.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | Lock time from cold start, N = 32 | 4 us | 2.60 us | 3.28 us (ss_cold) | loop bench, schematic |
-| Frequency error after lock | 0.1% | 0.0096% | 0.032% (ss_cold) | loop bench, schematic |
-| Reference spur | -45 dBc | below -84.5 dBc (bound, ripple near the floor) | -56.3 dBc (ss_cold) | loop bench, schematic |
+| Frequency error after lock | 0.1% | 0.0100% | 0.032% (ss_cold) | loop bench, schematic |
+| Reference spur | -45 dBc | -92.1 dBc | -56.2 dBc (ss_cold) | loop bench, schematic |
 | Supply current at 800 MHz | 2.5 mA | 1.92 mA | judged at tt only (2.36 mA at ff_cold) | loop bench, schematic |
-| Locked vctrl | 0.3 to 0.75 V | 0.498 V | 0.374 V (ss_cold) | loop bench, schematic |
+| Locked vctrl | 0.3 to 0.75 V | 0.498 V | 0.375 V (ss_cold) | loop bench, schematic |
 | Reach of 580 MHz | 0 MHz | 122.9 MHz | 88.5 MHz (ss_hot) | tune bench, schematic |
 | Reach of 920 MHz | 0 MHz | 117.0 MHz | 52.3 MHz (ss_hot) | tune bench, schematic |
 | Pump mismatch, 30 samples | 5% | 3.06% | 3.84% (ss_cold) | cp bench, schematic |
@@ -39,12 +36,19 @@ the worst of the four corners.
 | Phase margin at N = 24 and 36 | 45 deg | not built | | model |
 | Integrated jitter | 8 ps | not built | | model |
 
-The 25 MHz ripple on vctrl at tt is 1.34 uV, 3.4 dB above the 12.5 MHz
-numerical floor (0.91 uV), so the spur at tt is reported as the bound that the
-floor sets. At the other corners the ripple stands 17 to 45 dB above the floor.
-The twin-T attenuates 25 MHz by 78 dB at tt and by 20.5 dB at the worst corner
-(notch bench). A loop corner took 47 to 65 minutes of one core on this machine,
-with seven simulations running at once (design note "Loop bench over its time limit").
+The 25 MHz ripple on vctrl stands 17 to 30 dB above the 12.5 MHz numerical
+floor at every corner (20.4 dB at tt, where the twin-T attenuates 25 MHz by
+78 dB), so every spur figure is resolved. The pump's stack headroom is still
+short (-134 mV at ss_hot) and is on the pending list. A loop corner took 67 to
+84 minutes of one core in that run, and the whole run about 90 minutes on
+eight cores (design note "Loop bench over its time limit").
+
+Relock at tt, from `make relock` with the loop deck's trapezoidal integration
+of commit "PFD on true single-phase flip-flops with keepers" (schematic): the
+loop relocked 2.61 us after 500 ns of en low and 3.19 us after the reference
+stopped for 1 us, against 4 us.
+
+The lock plot is the tt loop run of the same CI run.
 
 ![Lock at tt](doc/plots/lock_tt.png)
 

@@ -1,9 +1,14 @@
 # Relock at tt
 
-`make relock` (benches/relock.py) runs two schematic transients at tt, N = 32,
-and rewrites this page with their results: enable low for 500 ns after lock
-(vctrl must fall under 50 mV) followed by relock within 4 us, and the reference
-stopped for 1 us and restarted, followed by relock within 4 us.
+Written by `make relock` (benches/relock.py) from schematic transients at tt, N = 32.
 
-It has not been run yet. Each transient covers about 7.5 us of the whole loop,
-roughly 1.5 to 2 hours of one core.
+Band 1, run on 2026-12-20, with the loop deck's trap integration.
+
+| Case | Relock (us) | Limit (us) | Other | Result |
+|---|---|---|---|---|
+| enable low for 500 ns | 2.61 | 4 | vctrl before enable 0.1 mV (limit 50 mV) | met |
+| reference stopped for 1 us | 3.19 | 4 |  | met |
+
+These transients ran on the tree of commit "PFD on true single-phase flip-flops
+with keepers", whose loop deck used the trapezoidal rule. The deck has returned
+to gear since, and the relock transients have not been run again.

@@ -70,3 +70,8 @@ run's spectrum stood at 0.4 to 0.9 uV (7.5 uV at 5 MHz) and the gear run's at
 0.1 to 0.7 uV. The 25 MHz ripple at tt is only about 1.2 uV, so the
 trapezoidal rule cannot resolve it. The loop deck stays on gear with trtol 7,
 and the bench's limit is 130 minutes.
+
+In the `.ci/run` of commit "Loop deck back on gear integration", with the four
+loop corners side by side and the relock transients running beside them for
+the first half hour, the loop bench took 77 minutes at tt, 67 at ss_hot, 75 at
+ss_cold and 84 at ff_cold, and the whole run about 90 minutes.

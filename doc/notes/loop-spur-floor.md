@@ -32,3 +32,8 @@ Those runs used the trapezoidal rule. A gear run at tt with the same PFD
 0.11 uV, 20.4 dB, and a resolved spur of -92.1 dBc. The floor of the earlier
 gear runs (1.15 uV) came with the 7474-style PFD. The loop deck stays on gear,
 and the row is met at tt in that run.
+
+In the `.ci/run` of commit "Loop deck back on gear integration" the ripple
+stood 20.4 dB above the floor at tt (1.19 uV over 0.11 uV), 19.7 dB at ss_hot,
+30.4 dB at ss_cold and 17.2 dB at ff_cold, and spur_floor was met at every
+corner.
