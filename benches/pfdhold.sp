@@ -1,7 +1,7 @@
 * krespur PFD: the flip-flops' undriven node while the feedback clock stays high
-* While the ring starts slowly, fb can stay high for microseconds after a reset. The down
-* flip-flop's node x is then held low by its keeper alone; leakage must not lift it
-* towards the threshold of the set path, or dn sets with no fb edge.
+* fb can stay high for microseconds after a reset while the ring starts slowly. The down
+* flip-flop's node x is then held low by its keeper alone, and leakage that lifts it to
+* the set path's threshold would set dn with no fb edge.
 xpfd ref_in fb en up upb dn dnb refb vdd 0 pfd
 * about the gate load of the pump's switches on each output
 cu up 0 10f

@@ -29,9 +29,10 @@ at -65.6, -56.3 and -72.9 dBc.
 
 Those runs used the trapezoidal rule. A gear run at tt with the same PFD
 (otherwise the loop bench as committed) gave 1.19 uV of ripple over a floor of
-0.11 uV, 20.4 dB, and a resolved spur of -92.1 dBc. The floor of the earlier
-gear runs (1.15 uV) came with the 7474-style PFD. The loop deck stays on gear,
-and the row is met at tt in that run.
+0.11 uV, 20.4 dB, and a resolved spur of -92.1 dBc. The earlier gear runs,
+with the 7474-style PFD, had a floor of 1.15 uV. Why the floor fell with the
+new PFD was not studied; one run of each was compared. The loop deck stays on
+gear, and the row is met at tt in that run.
 
 In the `.ci/run` of commit "Loop deck back on gear integration" the ripple
 stood 20.4 dB above the floor at tt (1.19 uV over 0.11 uV), 19.7 dB at ss_hot,
