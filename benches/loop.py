@@ -3,7 +3,6 @@ import argparse
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,8 @@ FREF = 25e6
 TARGET_N = 32
 STOP = 4.6e-6
 SPUR_WINDOW = 25 / FREF
+HARMONICS = (1, 2, 3)
+SAVED = ["v(clk)", "v(xpll.vctrl)", "v(xpll.cp_out)", "v(xpll.up)", "v(xpll.dn)", "i(vdd)"]
 BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
@@ -91,7 +92,7 @@ def kvco(includes, folder, band, vctrl, vdd):
     return (upper - lower) / (2 * KVCO_STEP)
 
 
-def loop_deck(includes, folder, band, vdd, divide, stop, enable=None, reference=None):
+def loop_deck(includes, folder, band, vdd, divide, stop, enable=None, reference=None, control=None):
     """enable and reference are PWL/pulse sources in place of the cold-start ones."""
     bits = "\n".join(f"vn{k} n{k} 0 {((divide >> k) & 1) * vdd}" for k in range(6))
     enable = enable or f"pwl 0 0 1n {vdd}"
@@ -116,21 +117,37 @@ cload clk 0 100f
 * 12.5 MHz floor at tt, so gear stays.
 .option method={INTEGRATION} xtrtol=7
 .tran 20p {stop} 0 20p uic
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(xpll.vctrl) v(xpll.cp_out) i(vdd)
-run
-wrdata loop.txt v(clk) v(xpll.vctrl) v(xpll.cp_out) i(vdd)
-.endc
+{control or WAVEFORMS}
 """
 
 
+WAVEFORMS = f""".control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(SAVED)}
+run
+wrdata loop.txt {' '.join(SAVED)}
+.endc"""
+
+
+def interval_control(start):
+    """Analysis time and time points at start and at the end of the run."""
+    return f""".control
+save v(clk)
+stop when time = {start}
+run
+rusage totaltime tranpoints
+delete all
+resume
+rusage totaltime tranpoints
+.endc"""
+
+
 def read_loop(folder, vdd, divide):
-    data = raw.read_wrdata(Path(folder) / "loop.txt", ["v(clk)", "v(xpll.vctrl)", "v(xpll.cp_out)", "i(vdd)"])
+    data = raw.read_wrdata(Path(folder) / "loop.txt", SAVED)
     edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2)
     ends, freqs = measure.freq_per_window(edges, divide)
-    return data, ends, freqs
+    return data, edges, ends, freqs
 
 
 def time_average(time, values, start, stop=None):
@@ -141,44 +158,62 @@ def time_average(time, values, start, stop=None):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def analyse(data, ends, freqs, divide, stop):
+def analyse(data, edges, ends, freqs, divide, stop, vdd):
     time, vctrl, cp_out = data["time"], data["v(xpll.vctrl)"], data["v(xpll.cp_out)"]
     target = divide * FREF
     start = stop - SPUR_WINDOW
-    return {
+    period = 1 / FREF
+    result = {
         "lock": measure.lock_time(ends, freqs, target, 1e-3),
+        "peak": float(freqs.max()),
         "error": measure.freq_error_pct(ends, freqs, target, stop - 1e-6),
-        "a25_vctrl": measure.tone_amplitude(time, vctrl, FREF, start, stop),
         "a25_cp": measure.tone_amplitude(time, cp_out, FREF, start, stop),
         "floor": measure.tone_amplitude(time, vctrl, FREF / 2, start, stop),
         "vctrl": time_average(time, vctrl, start),
         "idd_ma": -time_average(time, data["i(vdd)"], start) * 1e3,
+        "even_odd_ps": measure.even_odd_ps(edges, start, stop),
     }
+    for harmonic in HARMONICS:
+        result[f"a{harmonic}"] = measure.tone_amplitude(time, vctrl, harmonic * FREF, start, stop)
+        result[f"halves{harmonic}"] = measure.half_window_change_db(time, vctrl, harmonic * FREF, start, stop)
+    for name in ("up", "dn"):
+        wave = data[f"v(xpll.{name})"]
+        result[f"{name}_start"] = measure.time_above(time, wave, vdd / 2, start, start + period)
+        result[f"{name}_end"] = measure.time_above(time, wave, vdd / 2, stop - period, stop)
+    return result
 
 
-def time_slice(includes, folder, vdd, divide, stop):
-    begin = time.perf_counter()
-    log = ngspice.run(loop_deck(includes, folder, 1, vdd, divide, stop), folder, "loop")
-    seconds = time.perf_counter() - begin
-    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log) or re.search(r"(?i)timepoints\D*(\d+)", log)
-    print(f"slice_ns = {stop * 1e9:.0f}")
-    print(f"slice_wall_s = {seconds:.1f}")
-    print(f"slice_timepoints = {points.group(1) if points else 'unknown'}")
-    print(f"full_run_estimate_min = {seconds * STOP / stop / 60:.1f}")
+def interval_cost(includes, folder, vdd, divide, start, stop):
+    """Analysis seconds and time points of the loop from start to stop, band 1."""
+    deck = loop_deck(includes, folder, 1, vdd, divide, stop, control=interval_control(start))
+    log = ngspice.run(deck, folder, "interval")
+    seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
+    points = [int(value) for value in re.findall(r"Transient timepoints = (\d+)", log)]
+    if len(seconds) != 2 or len(points) != 2:
+        raise ngspice.SimulationError(
+            f"interval run in {folder}: {len(seconds)} times and {len(points)} point counts, two of each expected")
+    print(f"interval_start_ns = {start * 1e9:.0f}")
+    print(f"interval_stop_ns = {stop * 1e9:.0f}")
+    print(f"interval_cpu_s = {seconds[1] - seconds[0]:.1f}")
+    print(f"interval_timepoints = {points[1] - points[0]}")
+    print(f"run_cpu_s = {seconds[1]:.1f}")
     return 0
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--divide", type=int, default=TARGET_N)
-    parser.add_argument("--slice", type=float, help="run only this many ns of the loop at band 1 and report its cost")
+    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="end of the run in ns")
+    parser.add_argument("--interval", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="time the loop at band 1 between these two times in ns, and nothing else")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     includes = signoff_includes()
 
-    if args.slice:
-        return time_slice(includes, folder / "slice", vdd, args.divide, args.slice * 1e-9)
+    if args.interval:
+        start, stop = (value * 1e-9 for value in args.interval)
+        return interval_cost(includes, folder / "interval", vdd, args.divide, start, stop)
 
     table = band_table(includes, folder / "bands", vdd)
     band = measure.choose_band(table, args.divide * FREF)
@@ -187,28 +222,45 @@ def main():
         return 1
     print(f"band = {band}")
 
-    ngspice.run(loop_deck(includes, folder / "loop", band, vdd, args.divide, STOP), folder / "loop", "loop")
-    data, ends, freqs = read_loop(folder / "loop", vdd, args.divide)
-    result = analyse(data, ends, freqs, args.divide, STOP)
+    stop = args.stop * 1e-9
+    ngspice.run(loop_deck(includes, folder / "loop", band, vdd, args.divide, stop), folder / "loop", "loop")
+    data, edges, ends, freqs = read_loop(folder / "loop", vdd, args.divide)
+    result = analyse(data, edges, ends, freqs, args.divide, stop, vdd)
     gain = kvco(includes, folder / "kvco", band, result["vctrl"], vdd)
-    floor_margin = 20 * np.log10(result["a25_vctrl"] / result["floor"])
+    floor_margin = 20 * np.log10(result["a1"] / result["floor"])
 
     # An unresolved ripple is replaced by the smallest one that the floor would resolve, so the
     # spur figure is then an upper bound; the spur_floor row carries the miss.
     resolved = floor_margin >= FLOOR_MARGIN_DB
-    ripple = result["a25_vctrl"] if resolved else result["floor"] * 10 ** (FLOOR_MARGIN_DB / 20)
+    ripple = result["a1"] if resolved else result["floor"] * 10 ** (FLOOR_MARGIN_DB / 20)
     spur = measure.spur_dbc(gain, ripple, FREF)
+    harmonic_spurs = [measure.spur_dbc(gain, result[f"a{k}"], k * FREF) for k in HARMONICS[1:]]
+    settle = max(abs(result[f"halves{k}"]) for k in HARMONICS)
 
     print(f"lock_time_us = {result['lock'] * 1e6:.4f}")
+    print(f"window_after_lock_us = {(stop - SPUR_WINDOW - result['lock']) * 1e6:.4f}")
+    print(f"peak_mhz = {result['peak'] / 1e6:.2f}")
     print(f"freq_error_pct = {result['error']:.5f}")
     print(f"vctrl_locked_v = {result['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"a25_cp_out_uv = {result['a25_cp'] * 1e6:.3f}")
-    print(f"a25_vctrl_uv = {result['a25_vctrl'] * 1e6:.4f}")
+    print(f"a25_vctrl_uv = {result['a1'] * 1e6:.4f}")
+    print(f"a50_vctrl_uv = {result['a2'] * 1e6:.4f}")
+    print(f"a75_vctrl_uv = {result['a3'] * 1e6:.4f}")
     print(f"a12p5_vctrl_uv = {result['floor'] * 1e6:.4f}")
     print(f"floor_margin_db = {floor_margin:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_resolved = {int(resolved)}")
+    print(f"spur_2f_dbc = {harmonic_spurs[0]:.2f}")
+    print(f"spur_3f_dbc = {harmonic_spurs[1]:.2f}")
+    print(f"spur_harmonic_dbc = {max(harmonic_spurs):.2f}")
+    for k in HARMONICS:
+        print(f"halves_{k * 25}mhz_db = {result[f'halves{k}']:.2f}")
+    print(f"window_settle_db = {settle:.2f}")
+    print(f"even_odd_ps = {abs(result['even_odd_ps']):.3f}")
+    for name in ("up", "dn"):
+        print(f"pulse_{name}_start_ns = {result[f'{name}_start'] * 1e9:.3f}")
+        print(f"pulse_{name}_end_ns = {result[f'{name}_end'] * 1e9:.3f}")
     print(f"idd_ma = {result['idd_ma']:.4f}")
     if not resolved:
         print(f"the 12.5 MHz floor lies within {FLOOR_MARGIN_DB:g} dB of the 25 MHz amplitude, "

@@ -2,7 +2,7 @@
 * fb can stay high for microseconds after a reset while the ring starts slowly. The down
 * flip-flop's node x is then held low by its keeper alone, and leakage that lifts it to
 * the set path's threshold would set dn with no fb edge.
-xpfd ref_in fb en up upb dn dnb refb vdd 0 pfd
+xpfd ref_in fb en 0 up upb dn dnb refb vdd 0 pfd
 * about the gate load of the pump's switches on each output
 cu up 0 10f
 cub upb 0 10f

@@ -1,5 +1,5 @@
 * krespur pump gain: charge per reference period against the feedback offset
-xpfd ref_in fb en up upb dn dnb refb vdd 0 pfd
+xpfd ref_in fb en 0 up upb dn dnb refb vdd 0 pfd
 xcp up upb dn dnb cp_out hold ibias en preset vdd 0 cp
 vsense cp_out lf_in dc 0
 xlf lf_in hold vctrl 0 lf

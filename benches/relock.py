@@ -40,7 +40,7 @@ def enable_case(text, work, band):
     enable = f"pwl 0 0 1n {VDD} {off} {VDD} {off + 1e-9} 0 {on} 0 {on + 1e-9} {VDD}"
     folder = work / "enable"
     ngspice.run(loop.loop_deck(text, folder, band, VDD, loop.TARGET_N, stop, enable=enable), folder, "loop")
-    data, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
+    data, _, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
     held = data["v(xpll.vctrl)"][(data["time"] > on - 20e-9) & (data["time"] < on)].max()
     relock = relock_after(data, ends, freqs, on)
     return ("enable low for 500 ns", f"vctrl before enable {held * 1e3:.1f} mV (limit 50 mV)",
@@ -59,7 +59,7 @@ def reference_case(text, work, band):
     stop = resume + RELOCK_LIMIT + 0.5e-6
     folder = work / "reference"
     ngspice.run(loop.loop_deck(text, folder, band, VDD, loop.TARGET_N, stop, reference=reference), folder, "loop")
-    data, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
+    data, _, ends, freqs = loop.read_loop(folder, VDD, loop.TARGET_N)
     relock = relock_after(data, ends, freqs, resume)
     return ("reference stopped for 1 us", "", relock, relock < RELOCK_LIMIT)
 

@@ -1,7 +1,7 @@
 * krespur top level: analog leaves and the divider's co-simulation
 
 .subckt krespur ref_in ibias en band0 band1 n5 n4 n3 n2 n1 n0 clk_out vdd vss
-xpfd ref_in fb en up upb dn dnb refb vdd vss pfd
+xpfd ref_in fb en preset up upb dn dnb refb vdd vss pfd
 xcp up upb dn dnb cp_out hold ibias en preset vdd vss cp
 xlf cp_out hold vctrl vss lf
 xvco vctrl band0 band1 en vco_ck clk_out vdd vss vco

@@ -22,7 +22,7 @@ cw_qb qb vss 1f
 cw_q q vss 2f
 .ends pfd_ff
 
-.subckt pfd ref_in fb en up upb dn dnb refb vdd vss
+.subckt pfd ref_in fb en preset up upb dn dnb refb vdd vss
 
 * reference input stage
 xrin1_n ref_i ref_in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small input load on the 50 ohm source
@@ -53,10 +53,16 @@ xdl2_n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u 
 xdl2_p dly2 dly1 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdl3_n late dly2 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdl3_p late dly2 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xren_n0 ren_s0 en vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xren_n1 rst late ren_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* reset held while en is low or preset is high, so the loop starts from the preset level
+xpre_n presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpre_p presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xren_n0 ren_s0 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; three in series, 2 um keeps the release edge
+xren_n2 ren_s1 presetb ren_s0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xren_n1 rst late ren_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xren_p0 rst late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xren_p1 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xren_p2 rst presetb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * complementary outputs, equal delay
 xuo1_n u_i qu vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

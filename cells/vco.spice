@@ -69,11 +69,21 @@ xmsn4 tn4 nb vss vss sg13_lv_nmos w=52.5u l=0.26u ng=14 as=8.7p ad=7.612p ps=64.
 xmsw4 r0 b1n c4 vss sg13_lv_nmos w=6.6u l=0.13u ng=2 as=1.914p ad=0.957p ps=14.36u pd=7.18u
 xcsw4 c4 vss cap_cmim w=19.58u l=19.58u
 
-* outputs: ck to the prescaler, ck_out to the clock buffer
+* taps: one equal inverter on every ring node
+* ck_out has its own tap, because the prescaler's input changes with its state and an
+* output buffered from ck alternated by about 10 ps between even and odd periods
 xmap ck r0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xman ck r0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcp ck_out ck vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcn ck_out ck vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtp tap r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtn tap r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd1p d1 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd1n d1 r1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd2p d2 r2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2n d2 r2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd4p d4 r4 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd4n d4 r4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcp ck_out tap vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcn ck_out tap vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads
 cw_vctrl vctrl vss 5f
@@ -86,5 +96,6 @@ cw_r2 r2 vss 3f
 cw_r3 r3 vss 3f
 cw_r4 r4 vss 3f
 cw_ck ck vss 5f
+cw_tap tap vss 5f
 cw_ck_out ck_out vss 5f
 .ends vco

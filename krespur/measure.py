@@ -135,11 +135,45 @@ def tone_amplitude(t, v, freq, t_start, t_stop, points_per_period=64):
     return float(2 * abs(phasor) / np.sum(window))
 
 
-def spur_dbc(kvco_hz_per_v, amplitude_v, fref_hz):
+def spur_dbc(kvco_hz_per_v, amplitude_v, offset_hz):
+    """Sideband of a control-line tone at offset_hz, beta / 2 with beta = Kvco A / f."""
     kvco_hz_per_v = _positive(kvco_hz_per_v, "kvco")
     amplitude_v = _positive(amplitude_v, "amplitude")
-    fref_hz = _positive(fref_hz, "fref")
-    return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * fref_hz))
+    offset_hz = _positive(offset_hz, "offset")
+    return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * offset_hz))
+
+
+def half_window_change_db(t, v, freq, t_start, t_stop):
+    """Tone amplitude over the window's first half against its second, in dB."""
+    middle = (t_start + t_stop) / 2
+    first = tone_amplitude(t, v, freq, t_start, middle)
+    second = tone_amplitude(t, v, freq, middle, t_stop)
+    return 20 * math.log10(_positive(first, "first half amplitude") / _positive(second, "second half amplitude"))
+
+
+# output edges and pump pulses
+
+def even_odd_ps(edges, t_start, t_stop):
+    """Mean of the even periods less the mean of the odd ones, over the edges in the window."""
+    edges = _edges(edges)
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    span = np.diff(_edges(inside, minimum=5))
+    pairs = span.size // 2
+    return float((span[0:2 * pairs:2].mean() - span[1:2 * pairs:2].mean()) * 1e12)
+
+
+def time_above(t, v, level, t_start, t_stop):
+    """Time that v spends above level within [t_start, t_stop], edges interpolated."""
+    t, v = _series(t, v)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start} to {t_stop} lies outside the data {t[0]} to {t[-1]}")
+    grid = np.union1d(t[(t > t_start) & (t < t_stop)], [t_start, t_stop])
+    samples = np.interp(grid, t, v) - float(level)
+    a, b, step = samples[:-1], samples[1:], np.diff(grid)
+    whole = (a >= 0) & (b >= 0)
+    crossing = (a >= 0) != (b >= 0)
+    share = np.maximum(a[crossing], b[crossing]) / np.abs(b[crossing] - a[crossing])
+    return float(step[whole].sum() + (step[crossing] * share).sum())
 
 
 # band choice

@@ -87,6 +87,48 @@ def test_spur_known_value():
     assert step == pytest.approx(6.0206, abs=1e-4)
 
 
+def test_spur_at_harmonic_offset():
+    # the same ripple at 50 MHz gives half the modulation index of 25 MHz
+    fundamental = measure.spur_dbc(1e9, 100e-6, 25e6)
+    assert measure.spur_dbc(1e9, 100e-6, 50e6) == pytest.approx(fundamental - 6.0206, abs=1e-4)
+
+
+def test_halves_of_a_decaying_tone():
+    t = uneven_time(2e-6, 80000)
+    decay = 1.9e-6
+    v = 0.5 + 40e-6 * np.exp(-t / decay) * np.sin(2 * np.pi * 25e6 * t) + 10e-6 * np.sin(2 * np.pi * 75e6 * t)
+    change = measure.half_window_change_db(t, v, 25e6, 1e-6, 2e-6)
+    expected = 20 * math.log10(math.exp(0.5e-6 / decay))
+    assert change == pytest.approx(expected, abs=0.1)
+    assert abs(measure.half_window_change_db(t, v, 75e6, 1e-6, 2e-6)) < 0.05
+    rising = 0.5 + 40e-6 * np.exp(t / decay) * np.sin(2 * np.pi * 25e6 * t)
+    assert measure.half_window_change_db(t, rising, 25e6, 1e-6, 2e-6) == pytest.approx(-expected, abs=0.1)
+
+
+def test_even_odd_periods():
+    periods = np.tile([1.255e-9, 1.245e-9], 400)
+    edges = np.concatenate(([1e-6], 1e-6 + np.cumsum(periods)))
+    assert measure.even_odd_ps(edges, 1e-6, 2e-6) == pytest.approx(10.0, abs=1e-6)
+    assert measure.even_odd_ps(edges[1:], 1e-6, 2e-6) == pytest.approx(-10.0, abs=1e-6)
+    steady = 1e-6 + np.arange(801) * 1.25e-9
+    assert measure.even_odd_ps(steady, 1e-6, 2e-6) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.even_odd_ps(edges, 3e-6, 4e-6)
+
+
+def test_time_above_pulse():
+    t = uneven_time(40e-9, 4000)
+    up = np.where((t > 10e-9) & (t < 11.5e-9), 1.2, 0.0)
+    end = t[-1]
+    width = measure.time_above(t, up, 0.6, 0, end)
+    assert width == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert measure.time_above(t, 1.2 - up, 0.6, 0, end) == pytest.approx(end - width, abs=1e-15)
+    ramp = np.interp(t, [0, 20e-9, 40e-9], [0, 1.2, 0])
+    assert measure.time_above(t, ramp, 0.6, 0, end) == pytest.approx(20e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.time_above(t, up, 0.6, 30e-9, 50e-9)
+
+
 # band choice
 
 BANDS = {0: (460e6, 650e6), 1: (590e6, 830e6), 2: (760e6, 1070e6), 3: (900e6, 1260e6)}
