@@ -1,0 +1,173 @@
+# Crossed corners
+
+The locked corners move supply, temperature, transistors and passives together:
+tt, ss_hot and ss_cold (ss, 1.08 V, wcs passives) and ff_cold (ff, 1.32 V, bcs
+passives). The specification's ranges (1.08 to 1.32 V, -40 to 125 C, process and
+passives each slow or fast) also allow the crossings below. Each block's
+shortest bench was run once at each crossing, on the schematic netlists and
+outside CI. The charge pump was left out while it is redesigned. Every block
+works at every crossing, and every row holds except reach_580 at ff, 1.08 V and
+125 C, where the VCO's lowest band runs above 580 MHz.
+
+## Crossings
+
+| Crossing | Transistors | vdd | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss | 1.32 V | -40 C | wcs | wcs |
+| ff_hot_lv | ff | 1.08 V | 125 C | bcs | bcs |
+| ss_bcs_hot | ss | 1.08 V | 125 C | bcs | bcs |
+| ss_bcs_cold | ss | 1.08 V | -40 C | bcs | bcs |
+| ff_wcs_cold | ff | 1.32 V | -40 C | wcs | wcs |
+| ff_wcs_hot | ff | 1.08 V | 125 C | wcs | wcs |
+| lf_rwcs_cbcs | tt | 1.2 V | -40, 27 and 125 C | wcs | bcs |
+| lf_rbcs_cwcs | tt | 1.2 V | -40, 27 and 125 C | bcs | wcs |
+
+The HBT corner follows the resistors. No block holds a bipolar device, and the
+loop filter holds no transistor, so the last two crossings apply to lf alone.
+
+## Running them
+
+The first two crossings are locked corners at another supply or temperature, and
+were run on the project's configuration:
+
+    signoff sim signoff/krespur.toml BENCH -j 1 --corner ss_cold --at vdd=1.32 --out build/sim_cross_BENCH_c1
+    signoff sim signoff/krespur.toml BENCH -j 1 --corner ff_cold --at vdd=1.08 --at temp=125 --out build/sim_cross_BENCH_c2
+
+signoff refuses `--at vdd` for the notch bench, whose deck has no supply, so
+notch ran there under the named corners ss_cold_hv and ff_hot_lv. Every other
+crossing is a named corner of a scratch configuration kept outside the project,
+because CI runs every configuration in signoff/. It includes
+signoff/krespur.toml, adds the corners of the table above as `[[corner]]`
+entries and the prescaler deck as the bench presctoggle, and is run from the
+project's root:
+
+    signoff sim /tmp/cross/crossings.toml BENCH -j 1 --corner CROSSING --out build/sim_cross_BENCH_CROSSING
+    signoff sim /tmp/cross/crossings.toml notch -j 1 --corner lf_rwcs_cbcs --at temp=-40,27,125 --out build/sim_cross_notch_lf_rwcs_cbcs
+    signoff sim /tmp/cross/crossings.toml presctoggle -j 1 --corner CROSSING --at fhi_mhz=F --out build/sim_cross_presc_CROSSING
+
+For comparison, vtoi ran at the four locked corners and tune at ff_cold, on the
+project's configuration (`signoff sim signoff/krespur.toml BENCH -j 1 --corner
+CORNER --out build/sim_cross_BENCH_CORNER`).
+
+With `--corner`, signoff judges each row at the named corner even where the row
+lists fewer corners (notch_null at tt, vtoi_monotonic at the cold corners), so
+its verdicts on those rows were not taken over. The results below say which
+limits were applied.
+
+## Prescaler check
+
+The prescaler has no bench of its own. The deck drives presc's ck from a pulse
+source through two kit inverters (2 um PMOS over 1 um NMOS, the size of the
+VCO's ck tap), with en high and 5 fF on ck2. It runs at 20 MHz and then at F,
+the highest frequency that the tune bench printed at that crossing (f_b3_vdd_mhz,
+band 3 with vctrl at vdd). Over 8 input periods at 20 MHz and 16 at F, starting
+2.5 periods in, it counts the rising crossings of vdd/2 on ck and on ck2 and
+prints missed = (ck rises) - 2 (ck2 rises), which is 0 when ck2 toggles at half
+the input. The same deck at ss_hot and 5 GHz counted 16 rises of ck against 4
+of ck2 (missed = 8), so the count catches a prescaler that cannot follow.
+At the four locked corners the deck ran at 1900 MHz, the ceiling that the
+VCO's current limit keeps, and at ff_cold also at the tune bench's own figure
+there (1814 MHz).
+
+## Results
+
+The column Met judges pfd_hold, notch_attenuation, reach_580, reach_920,
+vtoi_monotonic and the prescaler's count of 0 at both frequencies, and the
+VCO's top frequency (the highest of f_b0_vdd_mhz to f_b3_vdd_mhz) against the
+1.9 GHz that the current limit must hold. notch_null (24 to 26 MHz) is applied on
+the two lf crossings only, whose R C product stays near typical. Elsewhere the
+null moves with the passives as at the locked ss and ff corners, and is given
+for reference.
+
+| Block | Bench | Crossing | Figures | Met |
+|---|---|---|---|---|
+| pfd | pfdhold | ss_cold_hv | drift 0.33 mV | yes |
+| pfd | pfdhold | ff_hot_lv | drift 0.65 mV | yes |
+| pfd | pfdhold | ss_bcs_hot | drift 0.33 mV | yes |
+| pfd | pfdhold | ss_bcs_cold | drift 0.24 mV | yes |
+| pfd | pfdhold | ff_wcs_cold | drift 0.47 mV | yes |
+| pfd | pfdhold | ff_wcs_hot | drift 0.65 mV | yes |
+| lf | notch | ss_cold_hv | -22.2 dB at 25 MHz, null 20.87 MHz | yes |
+| lf | notch | ff_hot_lv | -21.8 dB at 25 MHz, null 30.21 MHz | yes |
+| lf | notch | ss_bcs_hot | -21.8 dB at 25 MHz, null 30.21 MHz | yes |
+| lf | notch | ss_bcs_cold | -20.5 dB at 25 MHz, null 31.12 MHz | yes |
+| lf | notch | ff_wcs_cold | -22.2 dB at 25 MHz, null 20.87 MHz | yes |
+| lf | notch | ff_wcs_hot | -20.9 dB at 25 MHz, null 20.26 MHz | yes |
+| lf | notch | lf_rwcs_cbcs, -40 C | -41.8 dB at 25 MHz, null 25.48 MHz | yes |
+| lf | notch | lf_rwcs_cbcs, 27 C | -47.8 dB at 25 MHz, null 25.24 MHz | yes |
+| lf | notch | lf_rwcs_cbcs, 125 C | -46.9 dB at 25 MHz, null 24.73 MHz | yes |
+| lf | notch | lf_rbcs_cwcs, -40 C | -41.5 dB at 25 MHz, null 25.49 MHz | yes |
+| lf | notch | lf_rbcs_cwcs, 27 C | -47.4 dB at 25 MHz, null 25.24 MHz | yes |
+| lf | notch | lf_rbcs_cwcs, 125 C | -46.8 dB at 25 MHz, null 24.74 MHz | yes |
+| vco | tune | ss_cold_hv | reach_580 150.9 MHz, reach_920 90.0 MHz, top 1371 MHz | yes |
+| vco | tune | ff_hot_lv | reach_580 -40.1 MHz, reach_920 82.6 MHz, top 1589 MHz | **no**, reach_580 |
+| vco | tune | ss_bcs_hot | reach_580 29.7 MHz, reach_920 101.2 MHz, top 1228 MHz | yes |
+| vco | tune | ss_bcs_cold | reach_580 76.2 MHz, reach_920 79.7 MHz, top 1108 MHz | yes |
+| vco | tune | ff_wcs_cold | reach_580 177.2 MHz, reach_920 167.5 MHz, top 1564 MHz | yes |
+| vco | tune | ff_wcs_hot | reach_580 107.2 MHz, reach_920 230.2 MHz, top 1437 MHz | yes |
+| vco | tune | ff_cold (locked) | reach_580 131.1 MHz, reach_920 125.1 MHz, top 1814 MHz | yes |
+| vco | vtoi | ss_cold_hv | min gain 68.9 uA/V, 63.3 to 111.9 uA over 0.3 to 0.75 V | yes |
+| vco | vtoi | ff_hot_lv | min gain 58.2 uA/V, 83.6 to 128.2 uA over 0.3 to 0.75 V | yes |
+| vco | vtoi | ss_bcs_hot | min gain 39.9 uA/V, 78.8 to 115.2 uA over 0.3 to 0.75 V | yes |
+| vco | vtoi | ss_bcs_cold | min gain 13.0 uA/V, 70.9 to 107.3 uA over 0.3 to 0.75 V | yes |
+| vco | vtoi | ff_wcs_cold | min gain 77.4 uA/V, 62.6 to 113.3 uA over 0.3 to 0.75 V | yes |
+| vco | vtoi | ff_wcs_hot | min gain 46.7 uA/V, 69.2 to 107.9 uA over 0.3 to 0.75 V | yes |
+| presc | presctoggle | ss_cold_hv | missed 0 at 20 MHz, 0 at 1371 MHz, ck2 swings -0.05 to 1.38 V there | yes |
+| presc | presctoggle | ff_hot_lv | missed 0 at 20 MHz, 0 at 1589 MHz, ck2 swings -0.03 to 1.11 V there | yes |
+| presc | presctoggle | ss_bcs_hot | missed 0 at 20 MHz, 0 at 1228 MHz, ck2 swings -0.04 to 1.12 V there | yes |
+| presc | presctoggle | ss_bcs_cold | missed 0 at 20 MHz, 0 at 1108 MHz, ck2 swings -0.06 to 1.15 V there | yes |
+| presc | presctoggle | ff_wcs_cold | missed 0 at 20 MHz, 0 at 1564 MHz, ck2 swings -0.04 to 1.37 V there | yes |
+| presc | presctoggle | ff_wcs_hot | missed 0 at 20 MHz, 0 at 1437 MHz, ck2 swings -0.03 to 1.11 V there | yes |
+| presc | presctoggle | tt (locked) | missed 0 at 20 MHz, 0 at 1900 MHz, ck2 swings -0.04 to 1.25 V there | yes |
+| presc | presctoggle | ss_hot (locked) | missed 0 at 20 MHz, 0 at 1900 MHz, ck2 swings -0.04 to 1.13 V there | yes |
+| presc | presctoggle | ss_cold (locked) | missed 0 at 20 MHz, 0 at 1900 MHz, ck2 swings -0.06 to 1.15 V there | yes |
+| presc | presctoggle | ff_cold (locked) | missed 0 at 20 MHz, 0 at 1900 MHz, ck2 swings -0.04 to 1.37 V there | yes |
+| presc | presctoggle | ff_cold (locked) | missed 0 at 20 MHz, 0 at 1814 MHz, ck2 swings -0.04 to 1.37 V there | yes |
+
+The PFD keeps its undriven node within 0.65 mV at every crossing, including ff,
+125 C and 1.08 V, where the cell without keepers once set itself falsely (note
+"PFD flip-flop node lifted by leakage"). The pump was not run. The loop filter
+attenuates 25 MHz by at least 20.5 dB at every crossing. With the resistors and
+capacitors at opposite corners the two errors cancel in R C, so the null stays
+within 24.73 to 25.49 MHz over -40 to 125 C and the attenuation within -41.5 to
+-47.8 dB. The highest VCO frequency of any crossing is 1589 MHz (ff_hot_lv), below 1.9 GHz.
+The V-to-I's smallest gain is 13.0 uA/V at ss_bcs_cold, where it nears its
+current limit at 0.75 V (107.3 uA against 108.6 uA at vdd); the locked ss_cold
+gives 7.0 uA/V on the same bench.
+
+## Band 0 above 580 MHz at ff, 1.08 V, 125 C
+
+At 0.3 V band 0 runs at 620 MHz and band 1 starts at 837 MHz, so no band
+reaches down to 580 MHz (reach_580 is -40.1 MHz), and 600 MHz (N = 24) is out of
+reach as well. The 920 MHz side holds with 82.6 MHz. The rest of the VCO works
+there: the V-to-I rises monotonically, the top frequency is 1589 MHz and the
+prescaler follows it.
+
+The band capacitors lose most of their effect at 125 C and 1.08 V. Against
+ff_cold, which has the same devices and passives, the starving current at 0.3 V
+is only 5% higher (83.6 uA against 79.4 uA) and band 3, which
+switches no capacitor, runs 12% faster at 0.3 V (1181 against 1059 MHz), but
+band 0 runs 38% faster (620 against 449 MHz). At 0.75 V the period that the
+stage 2 to 4 capacitors add (band 1 over band 3) falls from 0.36 ns at ff_cold to
+0.13 ns here. The wcs passives show the same: from ff_wcs_cold to ff_wcs_hot
+band 3 at 0.75 V stays near 1.4 GHz (1422 and 1400 MHz), while band 1 rises from
+808 to 1173 MHz and the added period falls from 0.53 ns to 0.14 ns. The reading
+is that the 6.6 um NMOS band switches, with their gates at vdd, have little
+overdrive at 1.08 V and lower mobility at 125 C, so their on-resistance
+approaches the stage delay and the capacitors behind them follow the ring nodes
+only in part. The bcs passives add to it: the bcs resistors raise the starving
+current (69.2 uA at ff_wcs_hot, 83.6 uA here) and the bcs capacitors are
+smaller, so band 0 starts at 473 MHz at ff_wcs_hot and at 620 MHz here. No locked
+corner has fast devices, bcs passives, 1.08 V and 125 C together.
+
+The fix proposed is wider band switches, so that their on-resistance times the
+band capacitance stays well below the stage delay at 125 C and 1.08 V, starting
+with those of stages 2 to 4 (xmsw2 to xmsw4), which serve bands 0 and 1. Band 0
+must come down by about 10% at this crossing, to about 560 MHz, to keep the 20
+MHz margin that reach_580 holds below 600 MHz. Every width added puts drain
+junction on a ring node and slows band 3 (note "Band capacitor switches"), which
+carries 920 MHz at ss_bcs_cold. Larger capacitors behind the present switches
+would help less, because the switches' time constant grows with them. The
+change must be judged on the tune bench at the locked corners and at this
+crossing, and the band rule and the loop bench rerun, because the band gains
+move.
