@@ -130,16 +130,17 @@ wrdata loop.txt {' '.join(SAVED)}
 .endc"""
 
 
-def interval_control(start):
-    """Analysis time and time points at start and at the end of the run."""
+def interval_control(start, stop):
+    """Transient analysis time and time points at start and at the end of the run."""
+    # rusage reports the analysis time only for a tran started from the control section
     return f""".control
 save v(clk)
 stop when time = {start}
-run
-rusage totaltime tranpoints
+tran 20p {stop} 0 20p uic
+rusage trantime tranpoints
 delete all
 resume
-rusage totaltime tranpoints
+rusage trantime tranpoints
 .endc"""
 
 
@@ -185,18 +186,21 @@ def analyse(data, edges, ends, freqs, divide, stop, vdd):
 
 def interval_cost(includes, folder, vdd, divide, start, stop):
     """Analysis seconds and time points of the loop from start to stop, band 1."""
-    deck = loop_deck(includes, folder, 1, vdd, divide, stop, control=interval_control(start))
+    deck = loop_deck(includes, folder, 1, vdd, divide, stop, control=interval_control(start, stop))
     log = ngspice.run(deck, folder, "interval")
-    seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
-    points = [int(value) for value in re.findall(r"Transient timepoints = (\d+)", log)]
-    if len(seconds) != 2 or len(points) != 2:
-        raise ngspice.SimulationError(
-            f"interval run in {folder}: {len(seconds)} times and {len(points)} point counts, two of each expected")
+    found = {name: re.findall(pattern, log) for name, pattern in (
+        ("transient", r"Transient analysis time = ([0-9.eE+-]+)"),
+        ("points", r"Transient timepoints = (\d+)"))}
+    if any(len(values) != 2 for values in found.values()):
+        counts = ", ".join(f"{len(values)} {name}" for name, values in found.items())
+        raise ngspice.SimulationError(f"interval run in {folder}: {counts}, two of each expected")
+    transient = [float(value) for value in found["transient"]]
+    points = [int(value) for value in found["points"]]
     print(f"interval_start_ns = {start * 1e9:.0f}")
     print(f"interval_stop_ns = {stop * 1e9:.0f}")
-    print(f"interval_cpu_s = {seconds[1] - seconds[0]:.1f}")
+    print(f"interval_transient_s = {transient[1] - transient[0]:.1f}")
     print(f"interval_timepoints = {points[1] - points[0]}")
-    print(f"run_cpu_s = {seconds[1]:.1f}")
+    print(f"run_transient_s = {transient[1]:.1f}")
     return 0
 
 
