@@ -245,7 +245,8 @@ vb1 band1 0 {(band >> 1) * vdd}
 vctl vctrl 0 dc {vctrl} ac 1
 * the ring is held in one state, because its metastable point left .op to a transient that did not end
 vring xvco.r0 0 0
-.option sparse
+* the switch capacitors' nodes float at -40 C (design note on the VCO benches' operating points)
+.option sparse rshunt=1e12
 .control
 op
 let pb = v(xvco.pb)
@@ -289,7 +290,7 @@ vpb pb 0 {bias['pb']}
 vnb nb 0 {bias['nb']}
 vb0n b0n 0 {(1 - (band & 1)) * vdd}
 vb1n b1n 0 {(1 - (band >> 1)) * vdd}
-.option sparse
+.option sparse rshunt=1e12
 {body}"""
 
 

@@ -33,8 +33,12 @@ run, the last column the worst of its four corners.
 | Reach of 920 MHz | 0 MHz | 117.0 MHz | 52.3 MHz (ss_hot) | tune bench, schematic |
 | Pump mismatch, 30 samples | 5% | 3.06% | 3.84% (ss_cold) | cp bench, schematic |
 | Replica loop phase margin | 60 deg | 77.9 deg | 75.6 deg (ff_cold) | replica bench, schematic |
-| Phase margin at N = 24 and 36 | 45 deg | not built | | model |
-| Integrated jitter | 8 ps | not built | | model |
+| Phase margin at N = 24 and 36 | 45 deg | 51.9 deg (N = 24) | 50.5 deg (ff_cold, N = 24) | model bench, schematic |
+| Integrated jitter | 8 ps | 47.1 ps | 58.7 ps (ss_hot) | model bench, schematic |
+
+The two model rows come from `signoff sim` runs of the model bench at each
+corner, not from the CI run. The jitter is set by the V-to-I's own noise (design
+note "Jitter over its limit, set by the V-to-I's noise").
 
 The 25 MHz ripple on vctrl stands 17 to 30 dB above the 12.5 MHz numerical
 floor at every corner (20.4 dB at tt, where the twin-T attenuates 25 MHz by
