@@ -383,6 +383,8 @@ def sources(parts, duty_widths, filter_data, at_n):
     freq, lf_noise = filter_data["frequency"], filter_data["noise"]
     vctrl = {"filter": lambda f: loopmodel.interpolate_density(freq, lf_noise, f),
              "vtoi": lambda f: k0 + k1 / f}
+    # ring: S_phi = f0^2 (k0 / 2 + k1 / (4 M f)) / (I^2 f^2), per-transition timing after McNeill's
+    # "Jitter in Ring Oscillators" and slow current noise after Hajimiri and Lee (loopmodel.ring_phase_noise)
     vco = lambda f: loopmodel.ring_phase_noise(  # noqa: E731
         f, at_n["carrier"], ring0, ring1, at_n["istage"], at_n["stages"])
     return loopmodel.Sources(pump=lambda f: pump_density + pump_flicker / f, vctrl=vctrl, vco=vco)
