@@ -69,19 +69,25 @@ xmsn4 tn4 nb vss vss sg13_lv_nmos w=52.5u l=0.26u ng=14 as=8.7p ad=7.612p ps=64.
 xmsw4 r0 b1n c4 vss sg13_lv_nmos w=6.6u l=0.13u ng=2 as=1.914p ad=0.957p ps=14.36u pd=7.18u
 xcsw4 c4 vss cap_cmim w=19.58u l=19.58u
 
-* taps: one equal inverter on every ring node
+* taps: ck and ck_out read r0 through inverters of their own
 * ck_out has its own tap, because the prescaler's input changes with its state and an
-* output buffered from ck alternated by about 10 ps between even and odd periods
+* output buffered from ck alternated by about 10 ps between even and odd periods. Both
+* taps sit on r0 so that their edges coincide, which saves the transient a tenth of its
+* time points against a tap on another node.
 xmap ck r0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xman ck r0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtp tap r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtn tap r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd1p d1 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd1n d1 r1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd2p d2 r2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd2n d2 r2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd4p d4 r4 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd4n d4 r4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtp tap r0 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtn tap r0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dummy gate loads, equal to the two taps, so that every ring node carries the same load
+xmd1p vdd r1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd1n vss r1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2p vdd r2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd2n vss r2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd3p vdd r3 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd3n vss r3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd4p vdd r4 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd4n vss r4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcp ck_out tap vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcn ck_out tap vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
