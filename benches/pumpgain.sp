@@ -106,7 +106,7 @@ rfb fb_s fb 50
 .options method=gear
 
 .control
-save i(vsense)
+save i(vsense) v(xcp.xcore.vbp) v(xcp.xcore.vbn)
 tran 20p 4965.0n 0 100p
 
 * charge in the second period of each step
@@ -148,5 +148,15 @@ end
 let pumpgain_q0_fc = charge[30] * 1e15
 let pumpgain_q_minus300_fc = charge[0] * 1e15
 let pumpgain_q_plus300_fc = charge[60] * 1e15
-print pumpgain_slope_error_pct pumpgain_flat_steps pumpgain_q0_fc pumpgain_q_minus300_fc pumpgain_q_plus300_fc
+let pumpgain_q0_abs_fc = abs(pumpgain_q0_fc)
+print pumpgain_slope_error_pct pumpgain_flat_steps pumpgain_q0_fc pumpgain_q0_abs_fc pumpgain_q_minus300_fc pumpgain_q_plus300_fc
+
+* bias line excursions, peak to peak over the measured periods
+meas tran vbp_max max v(xcp.xcore.vbp) from=90n to=4965n
+meas tran vbp_min min v(xcp.xcore.vbp) from=90n to=4965n
+meas tran vbn_max max v(xcp.xcore.vbn) from=90n to=4965n
+meas tran vbn_min min v(xcp.xcore.vbn) from=90n to=4965n
+let pumpgain_vbp_excursion_mv = (vbp_max - vbp_min) * 1000
+let pumpgain_vbn_excursion_mv = (vbn_max - vbn_min) * 1000
+print pumpgain_vbp_excursion_mv pumpgain_vbn_excursion_mv
 .endc

@@ -1,4 +1,4 @@
-* krespur charge pump: current-steering, cascoded, replica-biased up current
+* krespur charge pump: source-switched, cascoded, replica-biased up current
 
 * sense is tied to rep in cp and opened by the replica testbench
 .subckt cp_core up upb dn dnb out hold ibias en preset rep sense vdd vss
@@ -10,77 +10,84 @@ xpre_n presetb preset vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xpre_p presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias from ibias
+* icp is set here, by the 6:4 finger ratio of xref to xbias (30 uA from 20 uA)
 xbias ibias ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 20 uA diode, gm/ID 12
 xref vbn ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 30 uA into the down reference
 xncas_feed vbncas ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 10 uA
-xncas vbncas vbncas vss vss sg13_lv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; diode about 0.55 V, src Vds about 0.2 V
-xpcas_sink vbpcas vbn vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 10 uA mirror of the down source
-xpcas vbpcas vbpcas vdd vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; diode about vdd - 0.65 V
+xncas vbncas vbncas vss vss sg13_lv_nmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; holds the down sources' drains near Vdsat + 50 mV
+xpcas_sink vbpcas vbn vss vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 10 uA mirror of the down source
+xpcas vbpcas vbpcas vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; holds the up sources' drains near Vdsat + 50 mV
 
-* down reference stack, same devices as the down path
-xref_src ndref vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
-xref_cas vbn vbncas ndref vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; drain at vbn, gate of the sources
+* down reference, a copy of the down stack with its switch held on
+xref_sw sref vdd vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xref_src ndref vbn sref vss sg13_lv_nmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+xref_cas vbn vbncas ndref vss sg13_lv_nmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; drain at vbn, gate of the sources
 
 * disabled bias while en is low
 xvbn_off vbn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvbp_off vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* off-state levels of the switched sources
+* a mirror current through rppd sets each level about 0.25 V from its rail, where the off source passes under 1% of icp
+* and its cascode stays biased. the caps take the charge of each switched node as it lands on its level
+xclamp_up_sink vclamp_up vbn vss vss sg13_lv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; 20 uA
+xrclamp_up vdd vclamp_up vss rppd w=1u l=26u b=0
+xcclamp_up vclamp_up vdd cap_cmim w=25.8u l=25.8u
+xclamp_dn_feed vclamp_dn ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 20 uA
+xrclamp_dn vclamp_dn vss vss rppd w=1u l=44u b=0
+xcclamp_dn vclamp_dn vss cap_cmim w=25.8u l=25.8u
+
 * up path
-* the stack is never switched off, so its current is steered between out and park
-xup_src dpu vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 30 uA, gm/ID 10, 24 um2 for mismatch
-xup_cas cup vbpcas dpu vdd sg13_lv_pmos w=20u l=0.25u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; gm/ID 16
-xup_sw cup upb out vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=6.76u pd=13.36u  ; 5 uA/um against 170 uA/um at full drive, deep triode
-xup_park cup up park vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=6.76u pd=13.36u
-xup_dummy out up out vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; half-size dummy cancels switch charge
+xup_sw sup upb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xup_clamp sup up vclamp_up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_src dpu vbp sup vdd sg13_lv_pmos w=70u l=0.5u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u  ; 35 um2 for mismatch, Vdsat 0.13 V at tt
+xup_cas out vbpcas dpu vdd sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * down path
-xdn_src ddn vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u  ; 30 uA, gm/ID 12, 36 um2 for mismatch
-xdn_cas cdn vbncas ddn vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; gm/ID 18
-xdn_sw cdn dn out vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdn_park cdn dnb park vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xdn_dummy out dnb out vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdn_sw sdn dn vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdn_clamp sdn dnb vclamp_dn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_src ddn vbn sdn vss sg13_lv_nmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u  ; 36 um2 for mismatch, Vdsat 0.13 V at tt
+xdn_cas out vbncas ddn vss sg13_lv_nmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
-* park follows out
-* two five-transistor amplifiers drive park in parallel, so that one of them works at each end of 0.3 to 0.75 V
-* park only returns the up/down difference and the charge of the offset window, so 5 uA tails and the cap suffice
-xpark_ntail tpark_n vbn vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 5 uA, 1:6 of the down source
-xpark_n1 pln out tpark_n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2.5 uA, gm/ID 24
-xpark_n2 park park tpark_n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpark_nload1 pln pln vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID 11, Vsg 0.51 V
-xpark_nload2 park pln vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpark_ptail tpark_p ibias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 5 uA, 1:4 of the bias diode
-xpark_p1 plp out tpark_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2.5 uA, gm/ID 22
-xpark_p2 park park tpark_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpark_pload1 plp plp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; gm/ID 13, Vgs 0.35 V
-xpark_pload2 park plp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcpark park vss cap_cmim w=25.8u l=25.8u ; 1 pF holds park through the offset window
+* antiphase dummies
+* each dummy source switches opposite its main source, so the channel charge on vbp and vbn stays constant
+* this costs icp a side but leaves the replica loop as it is, which tens of pF on vbp would not
+xup_dummy_sw sud up vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xup_dummy_clamp sud upb vclamp_up vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xup_dummy vss vbp sud vdd sg13_lv_pmos w=70u l=0.5u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+xdn_dummy_sw sdd dnb vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdn_dummy_clamp sdd dn vclamp_dn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_dummy vdd vbn sdd vss sg13_lv_nmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
 
 * replica stack, always on
-xrep_up_src dpr vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xrep_up_cas cur vbpcas dpr vdd sg13_lv_pmos w=20u l=0.25u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xrep_up_sw cur vss rep vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=6.76u pd=13.36u
-xrep_dn_sw cdr vdd rep vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xrep_dn_cas cdr vbncas ddr vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrep_dn_src ddr vbn vss vss sg13_lv_nmos w=18u l=2u ng=6 as=4.32p ad=3.42p ps=26.88u pd=20.28u
+xrep_up_sw sur vss vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrep_up_src dpr vbp sur vdd sg13_lv_pmos w=70u l=0.5u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+xrep_up_cas rep vbpcas dpr vdd sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrep_dn_cas rep vbncas ddr vss sg13_lv_nmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xrep_dn_src ddr vbn sdr vss sg13_lv_nmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+xrep_dn_sw sdr vdd vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * replica amplifier, rail-to-rail input
 * the amplifier compares rep with hold, not with out, so that the pump's own pulses on out do not move vbp
 * vbp is the diode of the up mirror, fed by both pairs so that the common mode can span 0.3 to 0.75 V
-xamp_ntail tn vbn vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 10 uA
-xamp_n1 dn1 sense tn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; weak inversion
-xamp_n2 vbp hold tn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xamp_load1 dn1 dn1 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xamp_diode vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:6 to the up sources
+xamp_ntail tn vbn vss vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 10 uA
+xamp_n1 dn1 sense tn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion
+xamp_n2 vbp hold tn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xamp_load1 dn1 dn1 vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xamp_diode vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  ; about 6 uA of the pairs' 10 uA, so either pair alone can hold vbp
 xamp_ptail tp ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 10 uA
-xamp_p1 dp1 sense tp vdd sg13_lv_pmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xamp_p2 dp2 hold tp vdd sg13_lv_pmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xamp_p1 dp1 sense tp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xamp_p2 dp2 hold tp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xamp_fold1 dp1 dp1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamp_fold2 vbp dp1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamp_load2 dp2 dp2 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* the up sources' drains still kick vbp through their overlap, which this cap holds to a few mV
+xcvbp vbp vdd cap_cmim w=51.6u l=51.6u ; 4 pF
+
 * miller compensation, vbp to rep
 xrz vbp cz vss rppd w=1u l=11.5u b=0 ; about 3 kohm, cancels the rhp zero
-xcc cz rep cap_cmim w=25.8u l=25.8u ; 1 pF
+xcc cz rep cap_cmim w=30.5u l=30.5u ; 1.4 pF, for the extra load on vbp
 
 * discharge while en is low
 xdischarge hold enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -92,8 +99,8 @@ xdiv_sw vrs preset vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xpre_tail_on vtp presetb ibias vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_tail_off vtp preset vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_tail tpp vtp vdd vdd sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  ; 15 uA
-xpre_a pda vref tpp vdd sg13_lv_pmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xpre_b pdb hold tpp vdd sg13_lv_pmos w=20u l=0.5u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xpre_a pda vref tpp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xpre_b pdb hold tpp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xpre_da pda pda vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_db pdb pdb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_da_off pda presetb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -101,8 +108,8 @@ xpre_db_off pdb presetb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 xpre_mirror pk pdb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_k pk pk vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_k_off pk preset vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpre_source hold pk vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; x20, slews 0.3 mA
-xpre_sink hold pda vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; x20
+xpre_source hold pk vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; slews 0.3 mA
+xpre_sink hold pda vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; x20, fingers as wide as the diode
 
 * estimated wire loads
 cw_vbp vbp vss 5f
@@ -110,9 +117,12 @@ cw_vbn vbn vss 5f
 cw_vbpcas vbpcas vss 3f
 cw_vbncas vbncas vss 3f
 cw_out out vss 5f
-cw_park park vss 5f
-cw_cup cup vss 2f
-cw_cdn cdn vss 2f
+cw_sup sup vss 2f
+cw_sdn sdn vss 2f
+cw_dpu dpu vss 2f
+cw_ddn ddn vss 2f
+cw_vclamp_up vclamp_up vss 3f
+cw_vclamp_dn vclamp_dn vss 3f
 cw_rep rep vss 3f
 cw_hold hold vss 5f
 .ends cp_core

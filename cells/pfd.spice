@@ -45,14 +45,14 @@ xrs_n0 rs_s0 qd vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u p
 xrs_n1 both qu rs_s0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrs_p0 both qu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p1 both qd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 0.56u sets the reset pulse, 1.0 ns at tt and 1.57 ns at ss_hot
-xdl0_p dly0 both vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl1_n dly1 dly0 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl1_p dly1 dly0 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl2_n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl2_p dly2 dly1 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdl3_n late dly2 vss vss sg13_lv_nmos w=0.5u l=0.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdl3_p late dly2 vdd vdd sg13_lv_pmos w=1u l=0.56u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl0_n dly0 both vss vss sg13_lv_nmos w=0.5u l=1.05u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; L 1.05u sets the reset pulse to three times the pump's turn-on at ss_cold
+xdl0_p dly0 both vdd vdd sg13_lv_pmos w=1u l=1.05u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl1_n dly1 dly0 vss vss sg13_lv_nmos w=0.5u l=1.05u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl1_p dly1 dly0 vdd vdd sg13_lv_pmos w=1u l=1.05u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl2_n dly2 dly1 vss vss sg13_lv_nmos w=0.5u l=1.05u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl2_p dly2 dly1 vdd vdd sg13_lv_pmos w=1u l=1.05u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdl3_n late dly2 vss vss sg13_lv_nmos w=0.5u l=1.05u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdl3_p late dly2 vdd vdd sg13_lv_pmos w=1u l=1.05u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset held while en is low or preset is high, so the loop starts from the preset level
 xpre_n presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -13,3 +13,10 @@ the slower 50% turn-on. That removed the dead zone but left a tail charge after
 every pulse, and the pump gain stayed 22 to 37% above Icp (note "Pump gain above Icp").
 The pump now steers a current that never stops between out and a dummy node held
 at out's level, so neither node drifts, and the reset pulse is back to 1.3 ns.
+
+The specification names a source-switched pump, so the pump went back to
+source switching, with each off source node clamped to a level about 0.25 V
+from its rail, antiphase dummies on vbp and vbn, and a reset pulse of 2.6 ns
+at ss_cold. The clamp keeps both nodes from drifting, and the charge at zero
+offset is -7.2 fC at ss_cold and -2.4 fC at ff_cold (note "Source-switched
+pump with clamped nodes").

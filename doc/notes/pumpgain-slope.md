@@ -67,3 +67,18 @@ commit that made that change gave:
 The local ripple is smaller. The cause was not studied further; the new cells
 set through one stage and one inverter, where the NAND cells set through two
 gates, so their output edges come at more even delays.
+
+## Source-switched pump with clamped nodes
+
+With the source-switched pump of the note "Source-switched pump with clamped
+nodes" and the PFD's reset delay chain at L 1.05 um, `signoff sim
+signoff/krespur.toml pumpgain --corner CORNER` on the schematic gave:
+
+| Corner | Slope error | Flat steps | Charge at zero offset |
+|---|---|---|---|
+| ss_cold | 8.7% | 0 | -7.2 fC |
+| ff_cold | 9.4% | 0 | -2.4 fC |
+| ss_hot | 15.1% | 0 | -1.7 fC |
+
+The slope row is judged at the cold corners only. The run takes 8 to 10
+minutes a corner.
