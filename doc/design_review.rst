@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and reviewed again from the
 specification alone. Each finding below names the case that failed on paper,
 the change made and the test or run that covers it. Findings R1 to R11 come from
-the first review, C1 and C2 from the second.
+the first review, C1 and C2 from the second, and L1 to L19 from the review of
+the first loop.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ the first review, C1 and C2 from the second.
      - Without the PFD's sampling delay and the VCO's input the plan's margin falls to 41 deg at the worst corner.
      - high
      - Loop of 100 pF, 7.5 kohm, 30 uA and Cn 0.75 pF, with a preset of the filter at enable.
-     - Pending: the model (pm_n24, pm_n36 and the sampling-delay test) is not built yet. lock_time runs at every corner.
+     - pm_n24 and pm_n36 on the model bench at every corner, the sampling-delay test as L11 corrects it, and lock_time at every corner.
    * - R7
      - The filter's discharge could not be built from the filter's ports, and relock was never simulated.
      - medium
@@ -54,7 +55,7 @@ the first review, C1 and C2 from the second.
      - The jitter budget does not close at ss_hot.
      - high
      - Budget at ss_hot with a ring of -99 dBc/Hz at 1 MHz from 800 MHz.
-     - Pending: the model is not built yet.
+     - The model bench's jitter at every corner and the lone-resistor test in tests/test_loopmodel.py. The row is open: the V-to-I's noise sets the estimate (L1).
    * - R9
      - A ripple of 49 uV sits at the numerical floor of a transient at reltol 1e-3, and the loop run is long.
      - high
@@ -79,4 +80,116 @@ the first review, C1 and C2 from the second.
      - With the ring current falling with frequency, jitter at N = 24 rises to 8.1 ps at tt against 8 ps.
      - high
      - The band word switches the ring's load capacitance, so the ring current at 600 MHz stays near its 800 MHz value, and jitter is budgeted at N = 24.
-     - The tune bench at tt: 600 MHz falls in band 0 and 800 MHz in band 1, both near vctrl = 0.50 V, where the VCO draws 1.66 mA in either band. Pending: the model's jitter at N = 24 is not built yet.
+     - The tune bench at tt: 600 MHz falls in band 0 and 800 MHz in band 1, both near vctrl = 0.50 V, where the VCO draws 1.66 mA in either band. The model bench prints jitter at N = 24 at every corner (58.7 ps at ss_hot, where the row is open).
+
+Review of the first loop
+------------------------
+
+The loop as first built was read block by block against its waveforms at the
+four corners, and the revised plan was read again. Findings L1 to L19 come from
+those readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Kvco/N at the locked point is 32.5 MHz/V at tt and 40.5 MHz/V at ff_cold against 22 MHz/V +-30%, so the jitter row has little or no margin on paper.
+     - high
+     - The loop is settled on the model's figures from measured Icp, Kvco, ring and filter noise before lf is drawn (at most 7 ps and at least 48 deg as design targets).
+     - The model bench at every corner (pm_n24, pm_n36, jitter), with every rppd's noise printed. Margin is met (50.5 deg or more), but the estimate of 44 to 59 ps is set by the V-to-I's own noise, so the filter was left as it was and the jitter row stays open (design note "Jitter over its limit, set by the V-to-I's noise").
+   * - L2
+     - While preset is high the PFD keeps up asserted, so the loop starts 0.25 V above the preset level and overshoots to 1020 MHz at tt.
+     - medium
+     - The PFD is held in reset while preset is high (its preset input joins en and the reset delay in the reset gate).
+     - lock_time at every corner in the loop bench, which prints the peak output frequency after enable (peak_mhz).
+   * - L3
+     - The pump's down cascode is 134 mV out of saturation at 0.3 V at ss_hot.
+     - high
+     - Corrected by L15.
+     - cp_headroom stays open with its best figure, -122 mV at ss_hot. cp_source_margin, cp_flat and cp_mismatch hold the stack.
+   * - L4
+     - The loop bench took 67 to 105 minutes a corner, and CI 107 of its 120 minutes.
+     - high
+     - A shorter loop run with a settled spur window, every planted fault aimed at a short bench, and the loop bench's limit below CI's.
+     - The loop bench's shorter run and its time limit, the interval ratio in the note "Loop bench over its time limit", and every bench's minutes in the closing record of the CI run.
+   * - L5
+     - Relock was shown with a deck that the loop bench no longer uses.
+     - medium
+     - ``make relock`` is run again on the final circuit and recorded with its commit.
+     - Pending: ``make relock`` has not been run on the present circuit. The relock page still names the trapezoidal deck of its run.
+   * - L6
+     - The VCO's supply pushing is unknown, while the chip's supply carries the converter's ripple.
+     - medium
+     - None in the rows. The figure belongs in the datasheet.
+     - Pending: the tune bench does not print the supply pushing yet.
+   * - L7
+     - Magic extracts every gate finger as a device, so the drawn pump would take the loop to about 313 instances and past CI's limit.
+     - high
+     - Devices drawn with as few fingers as the finger-width limit allows, the extracted core's loop timed against the first loop's deck, and a folded project netlist where that is not enough.
+     - Pending: the core is not drawn yet.
+   * - L8
+     - Resistor noise taken at 300 K for every corner understates ss_hot by 1.15 times.
+     - medium
+     - The model takes each corner's own temperature into every 4kT and every .noise run.
+     - tests/test_loopmodel.py runs two corners of unequal temperature in both orders. The model bench runs each .noise at the corner's own temperature.
+   * - L9
+     - At ss_hot 900 MHz falls near the top of band 2, where Kvco/N is about 55% under typical and the built loop reaches about 8.6 ps.
+     - high
+     - The model runs every pair of N and corner with that N's own band and locked vctrl.
+     - The model bench prints band, locked vctrl, Kvco, crossover, margin and jitter for N = 24, 32 and 36 at every corner.
+   * - L10
+     - A coupling row that sums only ref_in, refb and fb misses the PFD's own 25 MHz nets, which lie nearest the filter.
+     - medium
+     - Coupling into vctrl and the notch's two midpoints is summed from every core net with a 25 MHz fundamental, weighted by it.
+     - Pending: the core is not drawn yet.
+   * - L11
+     - The sampling delay's test window of 7 +- 1 deg cannot pass at the loop's own crossover.
+     - medium
+     - The delay's cost is tested against wc T/2 at the model's own crossover.
+     - tests/test_loopmodel.py tests the delay's cost against wc T/2 at the model's own crossover.
+   * - L12
+     - The output's periods alternate by about 10 ps between even and odd edges, because ck_out was buffered from ck, whose load is the prescaler's state-dependent input.
+     - high
+     - ck_out has its own tap of the ring, and every ring node carries one equal tap inverter.
+     - The project row output_even_odd on the loop bench, at every corner.
+   * - L13
+     - The spur row reads the 25 MHz fundamental alone, while the DPWM sees the reference's harmonics as edge error too.
+     - medium
+     - The loop bench reads the spurs at 2 and 3 times fref from the same window and the pump pulses' widths at the window's start and end.
+     - The project row spur_harmonics on the loop bench, which also prints the up and down pulse widths at the window's start and end.
+   * - L14
+     - The pump steered its current at the cascode's drain and was no longer the source-switched pump of the block list.
+     - high
+     - A source-switched pump with its switched nodes clamped while off and the matching area in unswitched devices.
+     - cp_systematic, cp_headroom, cp_mismatch and the pumpgain rows at their corners, with the attempts in the design note "Source-switched pump with clamped nodes".
+   * - L15
+     - Two saturated devices and a switch do not fit in 0.3 V at ss_hot, so cp_headroom cannot be met by sizing.
+     - high
+     - 50 mV of margin on the current-setting devices, a wide-swing cascode bias, and the output current held within 2% for out +-40 mV about 0.3 and 0.75 V.
+     - The project rows cp_source_margin (at least 50 mV) and cp_flat (at most 2%) at every corner, and cp_headroom, which stays open.
+   * - L16
+     - A source switch's node held near its on level leaks a fifth of Icp, and one left to drift costs tens of fC at every switching.
+     - high
+     - The off-state node is clamped to a replica level just past cut-off.
+     - The project row pump_q0 (at most 10 fC) at ss_cold, ff_cold and ss_hot.
+   * - L17
+     - The switched sources' channel charge lands on vbp and vbn at every switching.
+     - high
+     - Antiphase dummies or capacitance on the bias lines.
+     - The pumpgain bench prints the excursions of vbp and vbn, and pump_q0.
+   * - L18
+     - A timing slice from cold start ends inside the preset and times no pump edge.
+     - medium
+     - Decks are timed side by side over the same interval after the first fb edge.
+     - The interval ratio of the first loop's deck and the present one in the note "Loop bench over its time limit".
+   * - L19
+     - A shorter run reads a spur window that is still settling, 6 dB high at tt.
+     - medium
+     - The loop bench prints the 25, 50 and 75 MHz ripple over each half of its window, and a project row holds the halves within 1 dB.
+     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner.

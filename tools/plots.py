@@ -17,7 +17,7 @@ from krespur import ngspice, raw  # noqa: E402
 
 
 def lock_plot(run, out, divide=32):
-    data, ends, freqs = loop.read_loop(run, 1.2, divide)
+    data, _, ends, freqs = loop.read_loop(run, 1.2, divide)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
     top.plot(ends * 1e6, freqs / 1e6, lw=1)
     top.axhspan(800 * 0.999, 800 * 1.001, color="tab:green", alpha=0.3)

@@ -171,3 +171,28 @@ would help less, because the switches' time constant grows with them. The
 change must be judged on the tune bench at the locked corners and at this
 crossing, and the band rule and the loop bench rerun, because the band gains
 move.
+
+## Charge pump
+
+The source-switched pump was run at the six crossings after it landed, with
+the cp and replica benches and no mismatch samples (`signoff sim
+/tmp/cross/crossings.toml cp replica -j 1 --samples 0 --corner CROSSING`, the
+scratch configuration above without the prescaler deck).
+
+| Crossing | Systematic mismatch | Source margin | Flatness | cp_headroom | Replica margin |
+|---|---|---|---|---|---|
+| ss_cold_hv | 0.08% | 60.1 mV | 0.37% | 28.1 mV | 72.1 deg |
+| ff_hot_lv | 6.91% | 70.8 mV | 1.56% | -123.8 mV | 67.3 deg |
+| ss_bcs_hot | 0.63% | 71.9 mV | 1.57% | -121.7 mV | 66.3 deg |
+| ss_bcs_cold | 0.16% | 57.7 mV | 0.62% | 12.9 mV | 67.8 deg |
+| ff_wcs_cold | 0.11% | 62.0 mV | 0.20% | 23.9 mV | 72.7 deg |
+| ff_wcs_hot | 6.91% | 70.8 mV | 1.56% | -123.8 mV | 70.7 deg |
+
+Fast devices at 1.08 V and 125 C leave the up current 4.2% under the down
+current at 0.3 V and 6.9% under it at 0.75 V (32.7 uA against 34.8 uA at
+0.525 V), with either set of passives, against cp_systematic's 1%. The
+replica loop keeps its margin there, so the error lies in what the replica
+copies rather than in its loop. The off-state leakage is 0.76% of Icp a side
+at that crossing and does not explain it. The case is listed as open
+(crossing_cp_systematic) until the pump is mended, and it must then be kept as
+a row. cp_headroom misses at the hot crossings as it does at ss_hot.
