@@ -13,7 +13,7 @@ from krespur import measure, ngspice, raw  # noqa: E402
 
 FREF = 25e6
 TARGET_N = 32
-STOP = 4.6e-6
+STOP = 3.6e-6
 SPUR_WINDOW = 25 / FREF
 HARMONICS = (1, 2, 3)
 SAVED = ["v(clk)", "v(xpll.vctrl)", "v(xpll.cp_out)", "v(xpll.up)", "v(xpll.dn)", "i(vdd)"]
