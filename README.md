@@ -11,7 +11,7 @@ ngspice through d_cosim with Verilator.
 ```
  ref_in ─► pfd ─ up/dn ─► cp ─ cp_out ─► lf (R, C, twin-T) ─ vctrl ─► vco ─┬─► clk_out
             ▲              ▲  hold ──────► (filter capacitor)               │
-            │ fb           │ preset                                      vco_ck
+            │ fb, preset   │ preset                                      vco_ck
             └── divider (RTL, M = N/2) ◄── ck2 ── presc (TSPC /2) ◄────────┘
 ```
 
@@ -62,7 +62,7 @@ The lock plot is the tt loop run of the same CI run.
 
 | Block | File | Ports |
 |---|---|---|
-| pfd | cells/pfd.spice | ref_in fb en up upb dn dnb refb vdd vss |
+| pfd | cells/pfd.spice | ref_in fb en preset up upb dn dnb refb vdd vss |
 | cp | cells/cp.spice | up upb dn dnb out hold ibias en preset vdd vss |
 | lf | cells/lf.spice | in cap out vss |
 | vco | cells/vco.spice | vctrl band0 band1 en ck ck_out vdd vss |

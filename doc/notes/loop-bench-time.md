@@ -75,3 +75,38 @@ In the `.ci/run` of commit "Loop deck back on gear integration", with the four
 loop corners side by side and the relock transients running beside them for
 the first half hour, the loop bench took 77 minutes at tt, 67 at ss_hot, 75 at
 ss_cold and 84 at ff_cold, and the whole run about 90 minutes.
+
+## Shorter run
+
+The loop bench now stops at 3.6 us in place of 4.6 us, so that its 25-period
+spur window runs from 2.6 to 3.6 us. The PFD is held in reset while preset is
+high, so the loop starts from the preset level and locks earlier (2.17 us at
+ss_hot in the run below, against 3.28 us at ss_cold with the first loop).
+
+The cost of a time point was compared over the same interval after the first fb
+edge, 1.5 to 1.8 us at tt in band 1, with the first loop's deck (commit "Spur
+floor note says the PFD comparison is one run each") and the present one run
+side by side (`python3 benches/loop.py --interval 1500 1800` against each
+tree's cells, with the loop bench's tt header). The figures are ngspice's
+transient analysis time, because the machine carried a load of 8 to 12 at the
+time.
+
+| Deck | Analysis time, 1.5 to 1.8 us | Time points |
+|---|---|---|
+| first loop | 555.7 s | 40,998 |
+| present (preset-held PFD, source-switched pump, VCO taps on r0) | 515.4 s | 40,758 |
+
+The present deck costs 0.93 of the first loop's over the interval, and it runs
+0.78 of the time, so a whole run costs about 0.72 of the first loop's. The
+cost of the whole run in CI is given below.
+
+The spur window is not settled at 3.6 us. In a run of the source-switched pump
+to 4.0 us at ss_hot (`signoff sim signoff/krespur.toml loop`, loop bench with
+its stop at 4.0 us, the VCO's output tap on r3), the 25, 50 and 75 MHz ripple
+on vctrl fell from the window's first half to its second by 3.8, 2.9 and
+2.5 dB for a window ending at 3.6 us, and by 2.4, 1.8 and 1.6 dB for one ending
+at 4.0 us. vctrl itself stood within 1 mV of its locked 0.4365 V from 1 us
+on, so the decaying ripple is the pump's pulses shrinking while the loop's
+phase still settles. Extrapolated at the same rate, a run to 4.6 us would not
+settle it either, so the stop stays at 3.6 us, the row spur_window_settled stays open, and
+the spur and harmonic figures read high by the unsettled part.
