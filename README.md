@@ -17,44 +17,46 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), all from the `.ci/run` of
-commit "Loop deck back on gear integration" (`signoff run`, four corners, 30
-fixed-seed samples a corner for the pump mismatch). The tt column is its tt
-run, the last column the worst of its four corners.
+Figures from the schematic (no layout is drawn yet), from the `.ci/run` of
+commit "Loop bench stops at 3.6 us, 25 reference periods after a lock that the
+held preset brings earlier" (`signoff run`, four corners, 30 fixed-seed samples
+a corner for the pump mismatch). The tt column is its tt run, the last column
+the worst of its four corners. The model rows are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Lock time from cold start, N = 32 | 4 us | 2.60 us | 3.28 us (ss_cold) | loop bench, schematic |
-| Frequency error after lock | 0.1% | 0.0100% | 0.032% (ss_cold) | loop bench, schematic |
-| Reference spur | -45 dBc | -92.1 dBc | -56.2 dBc (ss_cold) | loop bench, schematic |
-| Supply current at 800 MHz | 2.5 mA | 1.92 mA | judged at tt only (2.36 mA at ff_cold) | loop bench, schematic |
-| Locked vctrl | 0.3 to 0.75 V | 0.498 V | 0.375 V (ss_cold) | loop bench, schematic |
-| Reach of 580 MHz | 0 MHz | 122.9 MHz | 88.5 MHz (ss_hot) | tune bench, schematic |
-| Reach of 920 MHz | 0 MHz | 117.0 MHz | 52.3 MHz (ss_hot) | tune bench, schematic |
-| Pump mismatch, 30 samples | 5% | 3.06% | 3.84% (ss_cold) | cp bench, schematic |
-| Replica loop phase margin | 60 deg | 77.9 deg | 75.6 deg (ff_cold) | replica bench, schematic |
-| Phase margin at N = 24 and 36 | 45 deg | 51.9 deg (N = 24) | 50.5 deg (ff_cold, N = 24) | model bench, schematic |
-| Integrated jitter | 8 ps | 47.1 ps | 58.7 ps (ss_hot) | model bench, schematic |
+| Reach of 580 MHz | at least 0 MHz | 138.9 MHz | 51.8 MHz (ss_hot) | tune bench, schematic |
+| Reach of 920 MHz | at least 0 MHz | 164.1 MHz | 29.9 MHz (ss_cold) | tune bench, schematic |
+| Pump mismatch, 30 samples | at most 5% | 3.51% | 4.49% (ss_cold) | cp bench, schematic |
+| Pump systematic mismatch | at most 1% | 0.16% | 0.68% (ss_hot) | cp bench, schematic |
+| Pump source devices' margin | at least 50 mV | 72.5 mV | 57.7 mV (ss_cold) | cp bench, schematic |
+| Pump current for out +-40 mV | at most 2% | 0.59% | 1.57% (ss_hot) | cp bench, schematic |
+| Pump stack headroom | at least 0 mV | -36.4 mV | -121.7 mV (ss_hot), open | cp bench, schematic |
+| Charge at zero offset | at most 10 fC | | 7.2 fC (ss_cold) | pumpgain bench, schematic |
+| Replica loop phase margin | at least 60 deg | 69.0 deg | 68.1 deg (ff_cold) | replica bench, schematic |
+| Phase margin at N = 24 | at least 45 deg | 52.2 deg | 50.7 deg (ff_cold) | model bench, schematic |
+| Phase margin at N = 36 | at least 45 deg | 53.2 deg | 51.3 deg (ff_cold) | model bench, schematic |
+| Integrated jitter | at most 8 ps | 47.2 ps | 60.9 ps (ss_hot), open | model bench, schematic |
+| Twin-T at 25 MHz | at most -18 dB | -77.6 dB | -20.5 dB (ff_cold) | notch bench, schematic |
 
-The two model rows come from `signoff sim` runs of the model bench at each
-corner, not from the CI run. The jitter is set by the V-to-I's own noise (design
-note "Jitter over its limit, set by the V-to-I's noise").
+The loop bench's rows (lock time, frequency error, reference spur and its
+harmonics, the spur window's settling, the even/odd periods, supply current and
+locked vctrl) are not given here. The loop corners of that run had used 70
+minutes of one core each and not yet finished when this page was written, and
+the first loop's figures no longer describe the circuit.
 
-The 25 MHz ripple on vctrl stands 17 to 30 dB above the 12.5 MHz numerical
-floor at every corner (20.4 dB at tt, where the twin-T attenuates 25 MHz by
-78 dB), so every spur figure is resolved. The pump's stack headroom is still
-short (-134 mV at ss_hot) and is on the pending list. A loop corner took 67 to
-84 minutes of one core in that run, and the whole run about 90 minutes on
-eight cores (design note "Loop bench over its time limit").
+The jitter estimate is set by the V-to-I's own noise referred to vctrl, 65 to
+96% of it at the worst N (design note "Jitter over its limit, set by the
+V-to-I's noise"), so the loop filter and pump current were left as they were.
+The pump's stack headroom is out of reach at ss_hot, where two devices at Vdsat
+and a switch do not fit in 0.3 V, and its output current is held instead. The
+loop bench stops at 3.6 us, and its spur window is still settling there (design
+note "Loop bench over its time limit").
 
 Relock at tt, from `make relock` with the loop deck's trapezoidal integration
 of commit "PFD on true single-phase flip-flops with keepers" (schematic): the
 loop relocked 2.61 us after 500 ns of en low and 3.19 us after the reference
-stopped for 1 us, against 4 us.
-
-The lock plot is the tt loop run of the same CI run.
-
-![Lock at tt](doc/plots/lock_tt.png)
+stopped for 1 us, against 4 us. It has not been run on the present circuit.
 
 ![Loop filter response at tt](doc/plots/notch_tt.png)
 
