@@ -207,7 +207,7 @@ def interval_cost(includes, folder, vdd, divide, start, stop):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--divide", type=int, default=TARGET_N)
-    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="end of the run in ns")
+    parser.add_argument("--stop", type=float, help="end of the run in ns")
     parser.add_argument("--interval", type=float, nargs=2, metavar=("START", "STOP"),
                         help="time the loop at band 1 between these two times in ns, and nothing else")
     args = parser.parse_args()
@@ -226,9 +226,14 @@ def main():
         return 1
     print(f"band = {band}")
 
-    stop = args.stop * 1e-9
+    stop = STOP if args.stop is None else args.stop * 1e-9
     ngspice.run(loop_deck(includes, folder / "loop", band, vdd, args.divide, stop), folder / "loop", "loop")
     data, edges, ends, freqs = read_loop(folder / "loop", vdd, args.divide)
+
+    # the window ends on the last time point, because the requested stop can differ from it by rounding
+    if abs(data["time"][-1] - stop) > 1e-12:
+        raise ngspice.SimulationError(f"the run ended at {data['time'][-1]} s, not at {stop} s")
+    stop = float(data["time"][-1])
     result = analyse(data, edges, ends, freqs, args.divide, stop, vdd)
     gain = kvco(includes, folder / "kvco", band, result["vctrl"], vdd)
     floor_margin = 20 * np.log10(result["a1"] / result["floor"])
