@@ -97,8 +97,14 @@ time.
 | present (preset-held PFD, source-switched pump, VCO taps on r0) | 515.4 s | 40,758 |
 
 The present deck costs 0.93 of the first loop's over the interval, and it runs
-0.78 of the time, so a whole run costs about 0.72 of the first loop's. The
-cost of the whole run in CI is given below.
+0.78 of the time, so a whole run costs about 0.72 of the first loop's. In the
+`.ci/run` of commit "Loop bench stops at 3.6 us, 25 reference periods after a
+lock that the held preset brings earlier", the loop bench took 88.5 minutes at
+tt, 86.9 at ss_hot and 87.7 at ss_cold up to its analysis, on a machine that
+also carried a 4.0 us loop run and the two interval runs for its first 20
+minutes (a load of 10 to 14). That is no quiet-machine figure, and the bench's
+limit of 110 minutes leaves less room than the target of the run-time budget
+asks for.
 
 The spur window is not settled at 3.6 us. In a run of the source-switched pump
 to 4.0 us at ss_hot (`signoff sim signoff/krespur.toml loop`, loop bench with
