@@ -43,20 +43,19 @@ In that run the loop bench simulated every corner and then stopped on a
 rounding fault before its analysis (its window ended 0.3 fs past the data).
 The loop rows below come from those waveforms, analysed afterwards by the
 bench's own code as fixed in commit "Loop bench ends its spur window on the
-run's last time point", with its VCO gain runs at the locked vctrl. ff_cold had
-not finished when this page was written.
+run's last time point", with its VCO gain runs at the locked vctrl.
 
-| Row | Limit | tt | ss_hot | ss_cold |
-|---|---|---|---|---|
-| Lock time from cold start, N = 32 | at most 4 us | 1.82 us | 1.38 us | 1.89 us |
-| Frequency error after lock | at most 0.1% | 0.012% | 0.008% | 0.020% |
-| Reference spur | at most -45 dBc | -88.4 dBc (floor bound) | -62.0 dBc | -58.6 dBc |
-| Spurs at 2 and 3 times fref | at most -45 dBc | -55.5 dBc | -55.6 dBc | -51.0 dBc |
-| Spur window, halves | at most 1 dB | 3.4 dB, open | 1.5 dB, open | 4.3 dB, open |
-| Ripple over the 12.5 MHz floor | at least 10 dB | -0.8 dB, open | 30.5 dB | 58.8 dB |
-| Even/odd output periods | at most 1 ps | 0.09 ps | 0.03 ps | 0.48 ps |
-| Supply current at 800 MHz | at most 2.5 mA | 2.09 mA | | |
-| Locked vctrl | 0.3 to 0.75 V | 0.551 V | 0.478 V | 0.439 V |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Lock time from cold start, N = 32 | at most 4 us | 1.82 us | 1.38 us | 1.89 us | 2.07 us |
+| Frequency error after lock | at most 0.1% | 0.012% | 0.008% | 0.020% | 0.013% |
+| Reference spur | at most -45 dBc | -88.4 dBc (floor bound) | -62.0 dBc | -58.6 dBc | -60.3 dBc |
+| Spurs at 2 and 3 times fref | at most -45 dBc | -55.5 dBc | -55.6 dBc | -51.0 dBc | -55.7 dBc |
+| Spur window, halves | at most 1 dB | 3.4 dB, open | 1.5 dB, open | 4.3 dB, open | 5.8 dB, open |
+| Ripple over the 12.5 MHz floor | at least 10 dB | -0.8 dB, open | 30.5 dB | 58.8 dB | 37.6 dB |
+| Even/odd output periods | at most 1 ps | 0.09 ps | 0.03 ps | 0.48 ps | 0.16 ps |
+| Supply current at 800 MHz | at most 2.5 mA | 2.09 mA | | | |
+| Locked vctrl | 0.3 to 0.75 V | 0.551 V | 0.478 V | 0.439 V | 0.521 V |
 
 The jitter estimate is set by the V-to-I's own noise referred to vctrl, 65 to
 96% of it at the worst N (design note "Jitter over its limit, set by the
