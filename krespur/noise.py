@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from krespur import raw
+
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -15,13 +17,7 @@ def read_table(path, names, points=None):
     row count or values differ from what the sweep asked for raises, so that a run cut short or
     overwritten never gives a number.
     """
-    path = Path(path)
-    text = path.read_text()
-    if not text.strip():
-        raise ValueError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise ValueError(f"{path} ends without a newline, so it was cut short")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    path, lines = raw.read_rows(path)
 
     columns = []
     for name in names:

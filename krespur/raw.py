@@ -3,19 +3,24 @@ from pathlib import Path
 import numpy as np
 
 
-def read_wrdata(path, names=None):
-    """Columns of an ngspice wrdata file as a dict of arrays, "time" first.
-
-    The file may carry its vector names (wr_vecnames) or get them from `names`,
-    and may hold one time column (wr_singlescale) or one before every vector.
-    """
+def read_rows(path):
+    """Whitespace-split rows of a whole text file; an empty or cut-short file raises."""
     path = Path(path)
     text = path.read_text()
     if not text.strip():
         raise ValueError(f"{path} is empty")
     if not text.endswith("\n"):
         raise ValueError(f"{path} ends without a newline, so it was cut short")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    return path, [line.split() for line in text.splitlines() if line.strip()]
+
+
+def read_wrdata(path, names=None):
+    """Columns of an ngspice wrdata file as a dict of arrays, "time" first.
+
+    The file may carry its vector names (wr_vecnames) or get them from `names`,
+    and may hold one time column (wr_singlescale) or one before every vector.
+    """
+    path, lines = read_rows(path)
 
     header = None
     try:
