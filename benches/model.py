@@ -259,23 +259,24 @@ wrdata vtoi.txt inoise_spectrum
 """
 
 
-def stage_deck(vdd, band, bias, stage, level=None):
+def stage_deck(vdd, band, bias, stage, level=None, rail=None):
     """One ring stage. Without level its input and output are joined, which finds the switching
-    point; with level both are held there and the output current's noise is taken."""
+    point. With level the output is held there and the input at rail (0 or vdd), so that one
+    branch drives the output as in a transition, and that branch's current and noise are taken."""
     if level is None:
         ports = "mid mid"
         body = ".control\nop\nlet vm = v(mid)\nlet istage = -i(vst)\nprint vm istage\n.endc\n"
     else:
         ports = "in out"
-        body = f"""vin in 0 dc {level} ac 1
+        body = f"""vin in 0 dc {rail} ac 1
 vsense out held 0
 vheld held 0 {level}
 hsense sensed 0 vsense 1
 .control
 op
-let istage = -i(vst)
-let ileak = i(vsense)
-print istage ileak
+let isupply = -i(vst)
+let ibranch = i(vsense)
+print isupply ibranch
 noise v(sensed) vin {NOISE_SWEEP}
 {SPECTRUM}
 wrdata stage.txt onoise_spectrum
@@ -294,6 +295,23 @@ vb1n b1n 0 {(1 - (band >> 1)) * vdd}
 {body}"""
 
 
+def stage_branch(folder, vdd, band, bias, stage, level, branch):
+    """Current and noise fit of the pull-up (p) or pull-down (n) branch driving the output at level."""
+    rail = 0 if branch == "p" else vdd
+    log = run(stage_deck(vdd, band, bias, stage, level, rail), folder, f"stage_{branch}")
+    held = noise.read_printed(log, ["isupply", "ibranch"])
+    current = held["ibranch"] if branch == "p" else -held["ibranch"]
+    if not current > 0:
+        raise ValueError(f"ring stage {branch} branch drives {held['ibranch']:.3g} A the wrong way")
+    # the pull-up's current comes from the supply, the pull-down's does not
+    supplied = held["isupply"] if branch == "p" else held["isupply"] + current
+    if abs(supplied - current) > 1e-3 * current:
+        raise ValueError(f"ring stage {branch} branch: {current:.4g} A at the output, {supplied:.4g} A in the supply")
+    (folder / f"stage_{branch}.txt").write_text((folder / "stage.txt").read_text())
+    table = noise.read_table(folder / "stage.txt", ["onoise_spectrum"], NOISE_POINTS)
+    return (*noise.fit_flicker(table["frequency"], table["onoise_spectrum"] ** 2, *FIT_BAND), current)
+
+
 def vco_noise(folder, vdd, band, vctrl, stage):
     log = run(vtoi_deck(vdd, band, vctrl), folder, "vtoi")
     bias = noise.read_printed(log, ["pb", "nb"])
@@ -302,14 +320,12 @@ def vco_noise(folder, vdd, band, vctrl, stage):
 
     log = run(stage_deck(vdd, band, bias, stage), folder, "stage_bias")
     point = noise.read_printed(log, ["vm", "istage"])
-    log = run(stage_deck(vdd, band, bias, stage, point["vm"]), folder, "stage")
-    held = noise.read_printed(log, ["istage", "ileak"])
-    if abs(held["ileak"]) > 1e-3 * held["istage"]:
-        raise ValueError(f"ring stage held at {point['vm']:.4f} V leaks {held['ileak']:.3g} A into its output")
-    table = noise.read_table(folder / "stage.txt", ["onoise_spectrum"], NOISE_POINTS)
-    ring = noise.fit_flicker(table["frequency"], table["onoise_spectrum"] ** 2, *FIT_BAND)
-    return {"pb": bias["pb"], "nb": bias["nb"], "vm": point["vm"], "istage": held["istage"],
-            "vtoi": vtoi, "ring": ring}
+    branches = {name: stage_branch(folder, vdd, band, bias, stage, point["vm"], name) for name in ("p", "n")}
+    white, flicker, current = loopmodel.ring_branches(
+        [(k0, k1, current) for k0, k1, _, current in branches.values()])
+    error = max(branch[2] for branch in branches.values())
+    return {"pb": bias["pb"], "nb": bias["nb"], "vm": point["vm"], "ibias": point["istage"],
+            "branches": branches, "istage": current, "vtoi": vtoi, "ring": (white, flicker, error)}
 
 
 # filter
@@ -470,8 +486,10 @@ def main():
         print(f"pm_{tag}_deg = {result.margin_deg:.2f}")
         print(f"jitter_{tag}_ps = {result.jitter_s * 1e12:.3f}")
         print(f"ring_estimate_{tag}_dbc_1mhz = {loopmodel.dbc_per_hz(ring)[0]:.2f}")
-        print(f"ring_stage_{tag}_ua = {at_n['istage'] * 1e6:.2f}")
-        print(f"ring_stage_{tag}_noise_pa = {math.sqrt(at_n['ring'][0]) * 1e12:.3f}")
+        for name, (k0, k1, _, current) in at_n["branches"].items():
+            print(f"ring_{name}_{tag}_ua = {current * 1e6:.2f}")
+            print(f"ring_{name}_{tag}_noise_pa = {math.sqrt(k0) * 1e12:.3f}")
+            print(f"ring_{name}_{tag}_corner_khz = {noise.flicker_corner(k0, k1) / 1e3:.1f}")
         print(f"vtoi_{tag}_noise_nv = {math.sqrt(at_n['vtoi'][0]) * 1e9:.3f}")
         for name, share in result.shares.items():
             print(f"share_{name}_{tag}_pct = {share:.1f}")

@@ -300,8 +300,9 @@ def worst(results):
 def ring_phase_noise(offset, carrier, white, flicker, switching_current, stages):
     """One-sided S_phi (rad^2/Hz) of a ring of M stages from one stage's noise current.
 
-    The stage's output noise current, taken at its switching point, is S_i = white + flicker / f
-    (A^2/Hz, one-sided); I is the current it switches there and f0 the carrier.
+    The stage's output noise current is S_i = white + flicker / f (A^2/Hz, one-sided); I is the
+    current it switches and f0 the carrier. For a stage whose two branches differ, ring_branches
+    gives the S_i and I that stand for them.
 
     White part, from the timing of each transition: a transition lasts about one stage delay,
     tau = 1 / (2 M f0), and is carried by one of the stage's two branches, whose noise is about
@@ -323,6 +324,25 @@ def ring_phase_noise(offset, carrier, white, flicker, switching_current, stages)
         raise ValueError("current, carrier and noise must be positive, three stages or more")
     scale = carrier ** 2 / (switching_current ** 2 * offset ** 2)
     return scale * (white / 2 + flicker / (4 * stages * offset))
+
+
+def ring_branches(branches):
+    """(white, flicker, current) for ring_phase_noise from the stage's two branches.
+
+    Each branch is (white, flicker, current), its output noise and current taken with the stage's
+    input at the rail that turns it on and the output at the switching point, which is how it
+    drives a transition. Half of the transitions are carried by each branch, and each enters
+    ring_phase_noise as S_b / I_b^2, so the pair stands for a stage of current I (their mean)
+    and noise I^2 (S_p / I_p^2 + S_n / I_n^2). Two equal branches of noise S_i / 2 give S_i.
+    """
+    branches = list(branches)
+    if len(branches) != 2 or not all(current > 0 and white >= 0 and flicker >= 0
+                                     for white, flicker, current in branches):
+        raise ValueError("two branches, each with positive current and non-negative noise")
+    current = sum(branch[2] for branch in branches) / 2
+    white = current ** 2 * sum(w / i ** 2 for w, _, i in branches)
+    flicker = current ** 2 * sum(k / i ** 2 for _, k, i in branches)
+    return white, flicker, current
 
 
 def dbc_per_hz(s_phi):

@@ -176,3 +176,23 @@ def test_margin_agrees_with_python_control():
     _, margin, _, crossover = control.margin(gain)
     assert loop.phase_margin_deg() == pytest.approx(margin, abs=0.01)
     assert loop.crossover() == pytest.approx(crossover / (2 * math.pi), rel=1e-4)
+
+
+def test_ring_branches_of_equal_halves_give_the_stage():
+    white, flicker, current = loopmodel.ring_branches([(0.5e-22, 0.5e-16, 300e-6), (0.5e-22, 0.5e-16, 300e-6)])
+    assert (white, flicker, current) == pytest.approx((1e-22, 1e-16, 300e-6), rel=1e-12)
+
+
+def test_ring_branches_weigh_each_branch_by_its_own_current():
+    offset = np.array([1e6])
+    weak = loopmodel.ring_phase_noise(offset, 800e6, *loopmodel.ring_branches(
+        [(1e-22, 1e-16, 100e-6), (1e-22, 1e-16, 100e-6)]), 5)
+    strong = loopmodel.ring_phase_noise(offset, 800e6, *loopmodel.ring_branches(
+        [(1e-22, 1e-16, 100e-6), (1e-22, 1e-16, 300e-6)]), 5)
+    # the branch of three times the current adds a ninth of its share
+    assert strong[0] / weak[0] == pytest.approx((1 + 1 / 9) / 2, rel=1e-12)
+
+
+def test_ring_branches_refuse_a_dead_branch():
+    with pytest.raises(ValueError):
+        loopmodel.ring_branches([(1e-22, 0.0, 300e-6), (1e-22, 0.0, 0.0)])

@@ -171,3 +171,11 @@ would help less, because the switches' time constant grows with them. The
 change must be judged on the tune bench at the locked corners and at this
 crossing, and the band rule and the loop bench rerun, because the band gains
 move.
+
+## Wider band 1 switches
+
+xmsw2 to xmsw4 are now 9.9 um (note "V-to-I noise and the band switches"). At
+ff, 1.08 V and 125 C band 0 starts at 546.8 MHz and reach_580 is 33.2 MHz,
+reach_920 150.0 MHz (`signoff sim signoff/krespur.toml tune --corner ff_cold
+--at vdd=1.08 --at temp=125 --out build/sim_tune_cross_l`, schematic). The
+other crossings have not been rerun with the new VCO.

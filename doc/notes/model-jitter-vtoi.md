@@ -47,3 +47,18 @@ fixed share of i0), the reference i0 can be filtered at n0, and the pb and n0
 mirrors need more area for their 1/f noise. The ring needs roughly 10 dB less
 phase noise at ss_hot, for example more switching current for the same
 frequency. The jitter row stays open until the model bench meets it.
+
+## Ring estimate with each branch at its rail
+
+The model bench now takes the ring stage's noise and current twice, once for
+each branch, with the output held at the switching point and the input at the
+rail that turns that branch on, which is how a branch drives a transition.
+Each branch enters the ring expression as its noise over its current squared
+(`krespur.loopmodel.ring_branches`). At tt (`signoff sim signoff/krespur.toml
+model --corner tt --out build/sim_model_ring_tt`, schematic and model, first
+VCO) the branches carry 1118 uA (pull-up) and 1237 uA (pull-down) at N = 24,
+and the ring's estimate at 1 MHz is -104.0 dBc/Hz at N = 24, -101.6 dBc/Hz at
+N = 32 and -100.0 dBc/Hz at N = 36, against -95.1 dBc/Hz at N = 32 before. The
+jitter at tt is 46.6 ps (N = 32), of which the ring gives 0.7%. The
+redesigned V-to-I is described in the note "V-to-I noise and the band
+switches".

@@ -12,3 +12,9 @@ The switches are 6.6 um NMOS driven by inverted band bits. An NMOS switch
 passes only up to about vdd - Vt, so the capacitor loads the lower part of
 each swing, which is where the next stage switches. Band 0 and band 1 use 303
 fF on the nodes of stages 0 and 1 and 575 fF on those of stages 2 to 4.
+
+## Wider band 1 switches
+
+xmsw2 to xmsw4 are now 9.9 um, so that band 0 reaches 580 MHz at ff, 1.08 V
+and 125 C (note "V-to-I noise and the band switches"). The band 0 switches
+xmsw0 and xmsw1 stay at 6.6 um.

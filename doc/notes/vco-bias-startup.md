@@ -10,3 +10,9 @@ therefore reads about 2% low at ss_cold, and band 0 at 0.3 V gives only
 The tune and vtoi benches start from an operating point with the ring held
 by .ic, so their bias is settled at t = 0. A band table taken from a cold
 start should count edges after 25 ns or later.
+
+## With the quieter V-to-I
+
+i0 now runs at four times its former current through a quarter of the
+resistance, and its mirrors carry about twice the gate area, so n0 should
+settle faster than before. The start-up time has not been measured again.

@@ -18,3 +18,10 @@ mirrors use L 0.26 um (note "NMOS starving bias short at ss_cold").
 
 Band 3 now runs at 1008 MHz at 0.75 V at ss_cold (reach_920 88 MHz) and at
 1877 MHz with vctrl at vdd at ff_cold, 22 MHz inside the limit.
+
+## With the quieter V-to-I
+
+The fixed share is now split between rppd and a copy of i0, and the pb diode
+is long (note "V-to-I noise and the band switches"). Band 3 runs at
+962.7 MHz at 0.75 V at ss_cold (reach_920 42.7 MHz) and at 1788 MHz with
+vctrl at vdd at ff_cold, from the tune bench at those corners (schematic).
