@@ -96,6 +96,8 @@ Every VCO row holds on the schematic.
 
 | Bench | Corner | Command output | Figures |
 |---|---|---|---|
+| tune | tt | build/sim_tune_l_tt | reach_580 77.9 MHz, reach_920 158.2 MHz, band 1 515.5 to 829.8 MHz |
+| tune | ss_hot | build/sim_tune_l_ss_hot | reach_580 72.9 MHz, reach_920 70.4 MHz |
 | tune | ss_cold | build/sim_tune_l_ss_cold | reach_580 20.4 MHz, reach_920 42.7 MHz, band 0 from 322.4 MHz |
 | tune | ff_cold | build/sim_tune_l_ff_cold | reach_580 157.6 MHz, reach_920 137.2 MHz, band 3 at 1788 MHz with vctrl at vdd |
 | tune | ff, 1.08 V, 125 C | build/sim_tune_cross_l | reach_580 33.2 MHz (band 0 from 546.8 MHz), reach_920 150.0 MHz, band 3 at 1568 MHz with vctrl at vdd |
