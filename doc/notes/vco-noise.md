@@ -62,12 +62,13 @@ current is the pb diode's over 0.3 V, 0.75 V and vdd from the same deck.
 
 At the same operating point the whole VCO draws 0.33 mA more than the first
 design (held ring, tt, vctrl 0.5 V), within the 0.4 mA that the supply budget
-leaves. The pole at pb stays near 50 MHz.
+leaves. The pole at pb falls from about 100 MHz to about 50 MHz, still far
+above the loop's 1 MHz crossover.
 
 ### Attempt 1: fixed share from rppd alone, 13.2 um band switches
 
-xmnc was replaced by xrc alone (about 5 kohm), the pb diode lengthened and the inputs
-doubled as above, and xmsw2 to xmsw4 were 13.2 um (four fingers). The noise
+xmnc was replaced by xrc alone (about 5 kohm), the pb diode lengthened and
+the inputs doubled as above, and xmsw2 to xmsw4 were 13.2 um (four fingers). The noise
 was the lowest of the three (table above). The tune bench
 (`signoff sim signoff/krespur.toml tune --corner C --out build/sim_tune_h_C`,
 schematic) met both rows at ff_cold (reach_580 147.0 MHz, reach_920 84.4 MHz,
@@ -152,9 +153,9 @@ filter and pump.
 The V-to-I still gives about 80% of the present figure. Attempt 1's V-to-I
 (23 nV/rtHz, corner 0.27 MHz) in the present tt record would give 11.7 ps
 (through `krespur.loopmodel.design_results`, model), so the remaining room
-lies in the fixed share. Taking more of it from rppd lowers the noise, and the
-reach at ss_cold then needs more current at the slow corners, for example from
-an i0 that rises with temperature less than rppd falls. The next terms are
+lies in the fixed share. Taking more of it from rppd lowers the noise, but the
+reach at ss_cold then needs a fixed share that holds its current at 1.08 V with
+the wcs resistors. The next terms are
 xmn0 and xmnc (their 1/f noise at L 1.5 um) and xmpd's thermal noise, which
 falls only with more current in the V-to-I.
 
