@@ -133,7 +133,16 @@ of margin or more:
 | 32 | 2 | 0.465 V | 616 MHz/V | 0.75 MHz | 54.8 deg | 16.8 ps | 74.3% | 10.8% | 8.4% | 6.4% | 54.8 nV/rtHz | -100.1 dBc/Hz |
 | 36 | 3 | 0.374 V | 682 MHz/V | 0.74 MHz | 54.9 deg | 16.7 ps | 72.9% | 12.4% | 8.3% | 6.4% | 54.5 nV/rtHz | -98.6 dBc/Hz |
 
-The model bench was not rerun at ss_cold and ff_cold with this VCO.
+At ss_cold (`--corner ss_cold --out build/sim_model_l_ss_cold`) the worst is
+19.2 ps at N = 24 (54.4 ps with the first design):
+
+| N | Band | vctrl | Kvco | Crossover | Margin | Jitter | V-to-I | Ring | Filter | Pump | V-to-I white | Ring at 1 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 24 | 2 | 0.367 V | 625 MHz/V | 0.95 MHz | 52.0 deg | 19.2 ps | 83.1% | 7.1% | 5.4% | 4.3% | 52.5 nV/rtHz | -102.1 dBc/Hz |
+| 32 | 3 | 0.416 V | 732 MHz/V | 0.85 MHz | 53.6 deg | 17.0 ps | 79.3% | 9.7% | 5.9% | 5.1% | 48.9 nV/rtHz | -99.9 dBc/Hz |
+| 36 | 3 | 0.554 V | 653 MHz/V | 0.69 MHz | 55.5 deg | 15.9 ps | 77.9% | 11.8% | 5.1% | 5.2% | 51.4 nV/rtHz | -99.7 dBc/Hz |
+
+The model bench was not rerun at ff_cold with this VCO.
 
 The switches narrowed band 1 at tt to 515 to 830 MHz (587 to 979 MHz before),
 so 800 MHz now takes band 2 at 0.342 V, near the bottom of the control range.
