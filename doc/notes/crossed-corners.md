@@ -196,3 +196,11 @@ copies rather than in its loop. The off-state leakage is 0.76% of Icp a side
 at that crossing and does not explain it. The case is listed as open
 (crossing_cp_systematic) until the pump is mended, and it must then be kept as
 a row. cp_headroom misses at the hot crossings as it does at ss_hot.
+
+## Wider band 1 switches
+
+xmsw2 to xmsw4 are now 9.9 um (note "V-to-I noise and the band switches"). At
+ff, 1.08 V and 125 C band 0 starts at 546.8 MHz and reach_580 is 33.2 MHz,
+reach_920 150.0 MHz (`signoff sim signoff/krespur.toml tune --corner ff_cold
+--at vdd=1.08 --at temp=125 --out build/sim_tune_cross_l`, schematic). The
+other crossings have not been rerun with the new VCO.
