@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/krespur.toml
 
-.PHONY: all tables divider unit test relock plots clean
+.PHONY: all tables divider layout unit test relock plots clean
 
 all: tables divider
 
@@ -12,6 +12,9 @@ build/tables/out/gmid_nmos.csv: tools/tables.py krespur/ngspice.py
 	$(PYTHON) tools/tables.py --out build/tables/out --work build/tables
 
 divider: build/divider/divider.so
+
+layout:
+	$(PYTHON) tools/draw.py --out build/layout
 
 build/divider/divider.so: rtl/divider.sv tools/build_divider.sh
 	bash tools/build_divider.sh
