@@ -70,11 +70,14 @@ xrep_dn_sw sdr vdd vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u p
 * replica amplifier, rail-to-rail input
 * the amplifier compares rep with hold, not with out, so that the pump's own pulses on out do not move vbp
 * vbp is the diode of the up mirror, fed by both pairs so that the common mode can span 0.3 to 0.75 V
+* a copy of n1's current also feeds vbp, so the pairs balance at the diode's current. with the diode alone rep sat up
+* to 45 mV above hold, which moved the up current wherever a cascode is in triode at 0.3 or 0.75 V
 xamp_ntail tn vbn vss vss sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; 10 uA
 xamp_n1 dn1 sense tn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion
 xamp_n2 vbp hold tn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xamp_load1 dn1 dn1 vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xamp_diode vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  ; about 6 uA of the pairs' 10 uA, so either pair alone can hold vbp
+xamp_diode vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  ; about 8 uA of the pairs' 10 uA, so either pair alone can hold vbp
+xamp_mirror vbp dn1 vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.8 of n1's current, gm/ID 14 like its diode
 xamp_ptail tp ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 10 uA
 xamp_p1 dp1 sense tp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xamp_p2 dp2 hold tp vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -87,7 +90,7 @@ xcvbp vbp vdd cap_cmim w=51.6u l=51.6u ; 4 pF
 
 * miller compensation, vbp to rep
 xrz vbp cz vss rppd w=1u l=11.5u b=0 ; about 3 kohm, cancels the rhp zero
-xcc cz rep cap_cmim w=30.5u l=30.5u ; 1.4 pF, for the extra load on vbp
+xcc cz rep cap_cmim w=37.5u l=37.5u ; 2.1 pF, for the extra load on vbp and the mirror's gain
 
 * discharge while en is low
 xdischarge hold enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -109,7 +112,10 @@ xpre_mirror pk pdb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 xpre_k pk pk vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_k_off pk preset vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpre_source hold pk vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; slews 0.3 mA
-xpre_sink hold pda vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; x20, fingers as wide as the diode
+* the sink's leakage is drawn from the loop filter, so an off switch below it lifts its source. alone, at ff,
+* 1.08 V and 125 C, the sink leaked 1.1 uA from hold, which the pump had to make up
+xpre_sink hold pda spk vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  ; x20, fingers as wide as the diode
+xpre_sink_sw spk preset vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; 10 mV at the sink's 150 uA
 
 * estimated wire loads
 cw_vbp vbp vss 5f
