@@ -100,7 +100,7 @@ named.
    (44 um of rppd). At ss_cold cp_systematic was 17% and flatness 16.6%, both
    at 0.26 to 0.3 V, and the down source margin 33.6 mV. At that common mode
    only the PMOS pair of the replica amplifier works, and the 25 um diode
-   needed 11 uA from its 10 uA tail. The diode became 15 um (about 6 uA) and
+   needed 11 uA from its 10 uA tail. The diode became 15 um (about 8 uA) and
    the cascode diode 1.6 um.
 5. The DC rows were met at every corner except cp_headroom. `pumpgain` gave
    -11.5 fC at zero offset at ss_cold (slope error 8.3%, no flat step) and
