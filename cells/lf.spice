@@ -2,9 +2,9 @@
 
 .subckt lf in cap out vss
 
-* series RC: zero at 212 kHz
-xr in cap vss rppd w=2u l=57.76u b=0              ; 7.5 kohm, 2 um wide for 1/f and matching
-xc cap vss cap_cmim w=64.49u l=64.49u m=16        ; 100 pF, 16 units of 6.25 pF, bottom plate on vss
+* series RC: zero at 260 kHz
+xr in cap vss rppd w=2u l=52.34u b=0              ; 6.8 kohm, 2 um wide for 1/f and matching
+xc cap vss cap_cmim w=61.17u l=61.17u m=16        ; 90 pF, 16 units of 5.6 pF, bottom plate on vss
 
 * twin-T, resistive arm: Rn, Rn, 2Cn to ground
 xrn1 in mr vss rppd w=2u l=65.42u b=0             ; Rn 8.49 kohm unit

@@ -115,8 +115,8 @@ class Filter:
 
     res_scale and cap_scale carry the corner's rppd and cap_cmim spread.
     """
-    r: float = 7.5e3
-    c: float = 100e-12
+    r: float = 6.8e3
+    c: float = 90e-12
     rn: float = 8.49e3
     cn: float = 0.75e-12
     vco_cap: float = 0.2e-12
@@ -367,7 +367,7 @@ class Design:
         return Filter.notch(self.r, self.c, self.cn, res_scale=res_scale, cap_scale=cap_scale, vco_cap=vco_cap)
 
 
-PRESENT = Design(r=7.5e3, c=100e-12, cn=0.75e-12, icp=30e-6)
+PRESENT = Design(r=6.8e3, c=90e-12, cn=0.75e-12, icp=30e-6)
 
 
 def design_results(record, design, vtoi_scale=1.0):

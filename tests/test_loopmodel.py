@@ -108,7 +108,7 @@ def test_filter_noise_follows_4kt():
 
 
 def test_nodal_filter_at_dc_and_at_the_notch():
-    lf = loopmodel.Filter(vco_cap=0.0, wires={})
+    lf = loopmodel.Filter(r=7.5e3, c=100e-12, vco_cap=0.0, wires={})
     # the series RC sets the low end, the twin-T nulls the high end at 25 MHz
     z_low = lf.impedance(np.array([100.0]))[0]
     assert abs(z_low) == pytest.approx(1 / (2 * math.pi * 100 * (100e-12 + 4 * 0.75e-12)), rel=2e-3)
