@@ -9,7 +9,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, fsolve
 
 BOLTZMANN = 1.380649e-23
 FREF = 25e6
@@ -73,7 +73,10 @@ class Network:
         self.capacitors.append((name, a, b, float(farads)))
 
     def impedance_matrix(self, freq):
-        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        """freq may be complex, s / (2 pi j), for the network's response off the frequency axis."""
+        freq = np.atleast_1d(np.asarray(freq))
+        if not np.iscomplexobj(freq):
+            freq = freq.astype(float)
         index = {name: k for k, name in enumerate(self.nodes)}
         size = len(self.nodes)
         admittance = np.zeros((freq.size, size, size), dtype=complex)
@@ -224,6 +227,28 @@ class Loop:
 
     def phase_margin_deg(self):
         return 180 + self.phase_deg(self.crossover())
+
+    def slowest_pole(self, low=2e4, high=3e6):
+        """Closed-loop pole (rad/s) of largest real part, which sets the loop's settling tail.
+
+        The search starts from a grid of points between low and high (Hz) in the left half plane,
+        so impedance must accept a complex frequency s / (2 pi j).
+        """
+        def characteristic(point):
+            s = complex(point[0], point[1])
+            value = 1 + self.icp * self.impedance(s / (2j * np.pi))[0] * self.kvco * np.exp(-s * self.delay) / (
+                self.divide * s)
+            return [value.real, value.imag]
+
+        poles = []
+        for sigma in -2 * np.pi * np.geomspace(low, high, 12):
+            for omega in (0.0, -0.5 * sigma, -sigma):
+                point, _, status, _ = fsolve(characteristic, [sigma, omega], full_output=True)
+                if status == 1 and -20 * np.pi * high < point[0] < 0:
+                    poles.append(complex(point[0], abs(point[1])))
+        if not poles:
+            raise ValueError("no closed-loop pole found in the left half plane")
+        return max(poles, key=lambda pole: pole.real)
 
     # closed-loop transfers to the output phase
     def from_vctrl(self, freq):

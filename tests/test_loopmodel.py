@@ -117,6 +117,16 @@ def test_nodal_filter_at_dc_and_at_the_notch():
     assert null == pytest.approx(1 / (2 * math.pi * 8.49e3 * 0.75e-12), rel=2e-3)
 
 
+def test_slowest_pole_of_a_second_order_loop():
+    r, c, icp, kvco, divide = 7.5e3, 100e-12, 30e-6, 1e9, 32
+    loop = loopmodel.Loop(icp=icp, kvco=kvco, divide=divide, delay=0.0,
+                          impedance=lambda f: np.atleast_1d(r + 1 / (2j * np.pi * f * c)))
+    # N C s^2 + Icp Kvco (R C s + 1) = 0
+    roots = np.roots([divide * c, icp * kvco * r * c, icp * kvco])
+    expected = max(roots, key=lambda root: root.real)
+    assert loop.slowest_pole() == pytest.approx(complex(expected.real, abs(expected.imag)), rel=1e-6)
+
+
 # noise tables and fits
 
 def test_noise_table_reads_a_whole_run():

@@ -14,6 +14,7 @@ TOLERANCE_DEG = 1.0
 
 CANDIDATES = {
     "present": loopmodel.PRESENT,
+    "first": loopmodel.Design(r=7.5e3, c=100e-12, cn=0.75e-12, icp=30e-6),
     "c150_r5k_i45_cn1": loopmodel.Design(r=5e3, c=150e-12, cn=1e-12, icp=45e-6),
     "c200_r4k_i60_cn1p5": loopmodel.Design(r=4e3, c=200e-12, cn=1.5e-12, icp=60e-6),
 }
@@ -44,17 +45,22 @@ def main():
     designs = dict(CANDIDATES)
     designs.update(parse_design(text) for text in args.design)
 
-    print("| Design | R | C | Cn | Icp | Corner | Worst jitter (N) | Least margin (N) | Crossover at N = 32 |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| Design | R | C | Cn | Icp | Corner | Worst jitter (N) | Least margin (N) | Crossover at N = 32 "
+          "| Settling time constant at N = 32 |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for name, design in designs.items():
         for record in records:
             results = loopmodel.design_results(record, design, args.vtoi_scale)
             jitter, margin = loopmodel.worst(results)
             middle = next(result for result in results if result.divide == 32)
+            lf = design.filter(record["filter"]["res_scale"], record["filter"]["cap_scale"])
+            loop = loopmodel.Loop(icp=design.icp, kvco=record["divides"]["32"]["kvco"], divide=32,
+                                  impedance=lf.impedance)
+            tail_us = -1e6 / loop.slowest_pole().real
             print(f"| {name} | {design.r / 1e3:g} k | {design.c * 1e12:g} p | {design.cn * 1e12:g} p | "
                   f"{design.icp * 1e6:g} u | {record['corner']['name']} | "
                   f"{jitter.jitter_s * 1e12:.2f} ps ({jitter.divide}) | {margin.margin_deg:.1f} deg ({margin.divide}) | "
-                  f"{middle.crossover_hz / 1e6:.2f} MHz |")
+                  f"{middle.crossover_hz / 1e6:.2f} MHz | {tail_us:.2f} us |")
     return 0
 
 
