@@ -30,6 +30,8 @@ let half = 0
 let stop = 0
 let f030 = vector(4)
 let f075 = vector(4)
+let f_high = 0
+let f_low = 0
 tran 1p 2p
 let const.vddv = v(vdd)[0]
 let const.half = v(vdd)[0] / 2
@@ -126,4 +128,50 @@ end
 let reach_920_mhz = vecmax(low)
 echo "reach_580_mhz = $&reach_580_mhz"
 echo "reach_920_mhz = $&reach_920_mhz"
+
+* supply pushing in the band that holds 800 MHz with the most margin, control at mid-range
+* vctrl is held against ground, as the loop filter holds it, while vdd moves by 50 mV each way
+let low = 800 - f030
+let high = f075 - 800
+let best = 0
+let k = 0
+while k < 4
+  if high[k] < low[k]
+    let low[k] = high[k]
+  end
+  if low[k] > low[best]
+    let best = k
+  end
+  let k = k + 1
+end
+let bit1 = floor(best / 2)
+let bit0 = best - 2 * bit1
+let level0 = bit0 * vddv
+let level1 = bit1 * vddv
+alter vb0 dc = $&level0
+alter vb1 dc = $&level1
+alter vctl dc = 0.525
+let const.stop = 62n - 7n * best
+let vdd_high = vddv + 0.05
+let vdd_low = vddv - 0.05
+
+alter vdd dc = $&vdd_high
+tran 10p $&stop
+meas tran ta when v(clk)=$&half rise=1 td=8n
+meas tran tb when v(clk)=$&half rise=17 td=8n
+let const.f_high = 16 / (tb - ta) / 1e6
+destroy all
+
+alter vdd dc = $&vdd_low
+tran 10p $&stop
+meas tran ta when v(clk)=$&half rise=1 td=8n
+meas tran tb when v(clk)=$&half rise=17 td=8n
+let const.f_low = 16 / (tb - ta) / 1e6
+destroy all
+
+let pushing_mhz_per_v = (f_high - f_low) / 0.1
+echo "pushing_band = $&best"
+echo "pushing_f_high_mhz = $&f_high"
+echo "pushing_f_low_mhz = $&f_low"
+echo "pushing_mhz_per_v = $&pushing_mhz_per_v"
 .endc

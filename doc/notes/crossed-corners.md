@@ -206,3 +206,23 @@ ff, 1.08 V and 125 C band 0 starts at 546.8 MHz and reach_580 is 33.2 MHz,
 reach_920 150.0 MHz (`signoff sim signoff/krespur.toml tune --corner ff_cold
 --at vdd=1.08 --at temp=125 --out build/sim_tune_cross_l`, schematic), and
 reach_580_crossed holds the case.
+
+## VCO after the V-to-I redesign
+
+The tune and vtoi benches ran again at the six crossings with the quieter
+V-to-I and the 9.9 um band switches (commit 168cde4, `signoff sim
+/tmp/cross/crossings.toml BENCH -j 1 --corner CROSSING`, schematic). Every
+row holds. At ff_wcs_cold band 0 at 0.3 V runs below the 296 MHz that the tune
+bench's 62 ns window can count, so the bench printed no reach figure there;
+the reach figures in the table come from its printed band table (band 1 from
+357.9 to 674.3 MHz, band 2 from 591.0 to 1030.1 MHz). Every top frequency lies
+below the one at which the prescaler was run at that crossing above.
+
+| Crossing | reach_580 | reach_920 | Top | vtoi smallest gain | V-to-I current, 0.3 to 0.75 V |
+|---|---|---|---|---|---|
+| ss_cold_hv | 76.8 MHz | 85.1 MHz | 1315 MHz | 132.6 uA/V | 150.3 to 242.7 uA |
+| ff_hot_lv | 42.1 MHz | 118.4 MHz | 1522 MHz | 108.3 uA/V | 159.5 to 242.0 uA |
+| ss_bcs_hot | 52.2 MHz | 67.7 MHz | 1172 MHz | 73.6 uA/V | 151.4 to 218.6 uA |
+| ss_bcs_cold | 93.2 MHz | 115.0 MHz | 1055 MHz | 25.2 uA/V | 157.7 to 226.3 uA |
+| ff_wcs_cold | 94.3 MHz (table) | 110.1 MHz (table) | 1492 MHz | 148.4 uA/V | 147.2 to 243.8 uA |
+| ff_wcs_hot | 90.3 MHz | 144.5 MHz | 1377 MHz | 87.9 uA/V | 134.5 to 207.0 uA |
