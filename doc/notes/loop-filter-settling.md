@@ -1,0 +1,53 @@
+# Loop filter set by its settling tail
+
+The loop filter is R = 6.8 kohm and C = 90 pF in series (zero at 260 kHz),
+with the twin-T of Rn = 8.49 kohm and Cn = 0.75 pF unchanged, and the pump
+stays at 30 uA. The first loop had 7.5 kohm and 100 pF (zero at 212 kHz).
+The change shortens the tail with which the loop's phase settles after lock,
+which kept the spur window unsettled, at a cost of under 1 deg of margin and
+under 1 ps of jitter.
+
+## What sets the window's settling
+
+After the fast part of the transient, the remaining phase error decays with
+the loop's slowest closed-loop pole. While it decays, the pump's pulses carry
+net charge every period, and that charge rides on the 25, 50 and 75 MHz
+ripple that the spur window measures. The CI run of commit 168cde4 (loop
+bench, schematic, first filter) shows it at every corner. Over 200 ns steps
+from 1.4 us the excess of one pulse over the other fell by these factors:
+
+| Corner | Pulse excess at 1.4 us | At 3.4 us | Decay per 200 ns | Time constant | Model's slowest pole, N = 32 |
+|---|---|---|---|---|---|
+| tt | 7.27 ns (dn) | 0.26 ns | 0.70 to 0.75 | 0.6 us | 0.56 us |
+| ss_hot | 2.05 ns (up) | 0.07 ns | 0.72 to 0.73 | 0.64 us | 0.64 us |
+| ss_cold | 0.61 ns (dn) | 0.08 ns | 0.77 to 0.84 | 0.8 to 0.9 us | 0.69 us |
+
+The pulse widths are the time that up and dn spend above 0.6 V in each step,
+from the run's waveforms. The model's pole is `Loop.slowest_pole` of
+krespur/loopmodel.py on the nodal filter with each corner's Kvco from the
+model bench's records of the same CI run. The window from 2.6 to 3.6 us then
+still held a decaying part of the ripple: its halves differed by 7.76 dB at
+tt, 4.60 dB at ss_hot and 3.82 dB at ss_cold, and only ff_cold, whose slowest
+pole lies at 0.27 us, settled to 0.43 dB. At tt the same tail also kept the
+harmonics at -43.6 dBc and put lock at 2.90 us, after the window's start.
+
+## Choice
+
+tools/loop_candidates.py on the model bench's records of that CI run
+(schematic Kvco and noise, nodal filter), Icp 30 uA and Cn 0.75 pF:
+
+| R | C | Least margin | Worst jitter | Slowest tail at N = 32, worst corner |
+|---|---|---|---|---|
+| 7.5 kohm | 100 pF | 51.5 deg | 19.3 ps | 0.69 us (ss_cold) |
+| 6.8 kohm | 90 pF | 50.6 deg | 20.0 ps | 0.46 us (ss_cold) |
+| 6.5 kohm | 85 pF | 48.8 deg | 20.3 ps | 0.40 us (ss_hot) |
+| 7.5 kohm | 70 pF | 47.0 deg | 19.6 ps | 0.38 us (ss_cold) |
+
+A smaller C raises the zero and pulls the slow pole away from the origin, and
+a slightly smaller R keeps the margin, but 70 pF falls under the 48 deg
+target and 85 pF with 6.5 kohm leaves 0.8 deg above it.
+6.8 kohm and 90 pF keep 2.6 deg above the target. The larger-current candidates (150 pF, 5 kohm, 45 uA and
+200 pF, 4 kohm, 60 uA) lower the jitter by 1 to 2 ps but keep a tail of 0.69
+to 0.77 us, and would need the pump rescaled. Every candidate stays far above
+the 8 ps jitter limit while the V-to-I gives about 80% of it (design note
+"V-to-I noise and the band switches"), so the filter was chosen for the tail.
