@@ -44,7 +44,7 @@ the first loop.
    * - R6
      - Without the PFD's sampling delay and the VCO's input the plan's margin falls to 41 deg at the worst corner.
      - high
-     - Loop of 100 pF, 7.5 kohm, 30 uA and Cn 0.75 pF, with a preset of the filter at enable.
+     - Loop of 100 pF, 7.5 kohm, 30 uA and Cn 0.75 pF, with a preset of the filter at enable. The filter is now 90 pF and 6.8 kohm (L19).
      - pm_n24 and pm_n36 on the model bench at every corner, the sampling-delay test as L11 corrects it, and lock_time at every corner.
    * - R7
      - The filter's discharge could not be built from the filter's ports, and relock was never simulated.
@@ -102,7 +102,7 @@ those readings.
      - Kvco/N at the locked point is 32.5 MHz/V at tt and 40.5 MHz/V at ff_cold against 22 MHz/V +-30%, so the jitter row has little or no margin on paper.
      - high
      - The loop is settled on the model's figures from measured Icp, Kvco, ring and filter noise before lf is drawn (at most 7 ps and at least 48 deg as design targets).
-     - The model bench at every corner (pm_n24, pm_n36, jitter), with every rppd's noise printed. Margin is met (50.5 deg or more), but the estimate of 44 to 59 ps is set by the V-to-I's own noise, so the filter was left as it was and the jitter row stays open (design note "Jitter over its limit, set by the V-to-I's noise").
+     - The model bench at every corner (pm_n24, pm_n36, jitter), with every rppd's noise printed. Margin is met (50.2 deg or more). The quieter V-to-I took the estimate from 44 to 59 ps down to 17.3 to 19.9 ps, of which it still gives 71 to 81%, so the jitter row stays open and the filter was chosen for its settling (design notes "V-to-I noise and the band switches" and "Loop filter set by its settling tail").
    * - L2
      - While preset is high the PFD keeps up asserted, so the loop starts 0.25 V above the preset level and overshoots to 1020 MHz at tt.
      - medium
@@ -127,7 +127,7 @@ those readings.
      - The VCO's supply pushing is unknown, while the chip's supply carries the converter's ripple.
      - medium
      - None in the rows. The figure belongs in the datasheet.
-     - Pending: the tune bench does not print the supply pushing yet.
+     - The tune bench prints the pushing in the band that holds 800 MHz with the most margin, at 0.525 V control and vdd +-50 mV (pushing_mhz_per_v, 342 MHz/V at tt in band 2).
    * - L7
      - Magic extracts every gate finger as a device, so the drawn pump would take the loop to about 313 instances and past CI's limit.
      - high
@@ -167,7 +167,7 @@ those readings.
      - The pump steered its current at the cascode's drain and was no longer the source-switched pump of the block list.
      - high
      - A source-switched pump with its switched nodes clamped while off and the matching area in unswitched devices.
-     - cp_systematic, cp_headroom, cp_mismatch and the pumpgain rows at their corners, with the attempts in the design note "Source-switched pump with clamped nodes".
+     - cp_systematic, cp_headroom, cp_mismatch and the pumpgain rows at their corners, with the attempts in the design note "Source-switched pump with clamped nodes", and cp_systematic_crossed at fast transistors, 1.08 V and 125 C, where the preset sink's leakage on hold had unbalanced the pump (design note "Pump balance at fast, hot, low-supply corners").
    * - L15
      - Two saturated devices and a switch do not fit in 0.3 V at ss_hot, so cp_headroom cannot be met by sizing.
      - high
@@ -192,4 +192,4 @@ those readings.
      - A shorter run reads a spur window that is still settling, 6 dB high at tt.
      - medium
      - The loop bench prints the 25, 50 and 75 MHz ripple over each half of its window, and a project row holds the halves within 1 dB.
-     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner.
+     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner. The loop's slowest pole sets the tail, so the filter moved to 90 pF and 6.8 kohm (0.37 us in place of 0.6 us at tt). spur_window_settled is still open at tt, where a slower remainder moves the 3 uV of 25 MHz ripple by 10.9 dB (design note "Loop filter set by its settling tail").

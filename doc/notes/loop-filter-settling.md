@@ -51,3 +51,23 @@ target and 85 pF with 6.5 kohm leaves 0.8 deg above it.
 to 0.77 us, and would need the pump rescaled. Every candidate stays far above
 the 8 ps jitter limit while the V-to-I gives about 80% of it (design note
 "V-to-I noise and the band switches"), so the filter was chosen for the tail.
+
+## Result at tt
+
+The loop bench at tt with the new filter (`signoff sim signoff/krespur.toml loop
+--corner tt --out build/sim_loop_f_tt`, schematic, with the pump of the note
+"Pump balance at fast, hot, low-supply corners") locked at 2.49 us instead of
+2.90 us, with the window starting 0.11 us after lock. Its harmonics fell from
+-43.6 to -51.1 dBc and the reference spur reads -85.0 dBc, 18.1 dB over the
+12.5 MHz floor. The pulse excess fell from 5.7 ns at 1.4 us by a factor of
+0.58 every 200 ns, a time constant of 0.37 us as the model gives, down to
+about 0.4 ns at 2.4 us. From there it slowed (0.27, 0.19, 0.14, 0.11 and
+0.09 ns at 2.6 to 3.4 us), so a second, slower part remains. Because the notch
+leaves only 3.1 uV of 25 MHz ripple on vctrl at tt, that remainder still moves
+the window's halves by 10.9 dB at 25 MHz, 3.2 dB at 50 MHz and 2.6 dB at
+75 MHz, and spur_window_settled stays open.
+
+The slower part is not yet explained. Its size, under 0.1 ns of pulse excess,
+is a few tenths of a percent of Icp over a pulse, the scale of the pump's
+leakage and of the replica's slow bias settling, and a run to a later stop or
+a probe of vbp and hold over the window would separate the two.
