@@ -116,3 +116,16 @@ on, so the decaying ripple is the pump's pulses shrinking while the loop's
 phase still settles. Extrapolated at the same rate, a run to 4.6 us would not
 settle it either, so the stop stays at 3.6 us, the row spur_window_settled stays open, and
 the spur and harmonic figures read high by the unsettled part.
+
+## After the quieter V-to-I
+
+In the `.ci/run` of commit 168cde4 (quieter V-to-I, first filter), on a
+machine that also ran the crossed-corner tune runs and a helper's pump runs for
+its first half hour (a load of about 10), the loop bench took 93 minutes at
+tt, 79 at ss_hot, 81 at ss_cold and 92 at ff_cold, model 14 to 16, tune 6 to
+10, pumpgain 8 to 9, cp with its 30 samples 3 to 9, pfdhold under 1.5 and
+replica, vtoi and notch under about 1 minute a corner. The spec check took
+5582 s of the run. At tt the loop now locks in band 2 with vctrl at 0.368 V,
+0.15 V under the preset level, so it peaks at 937 MHz and locked at 2.90 us;
+the window that starts at 2.6 us lay before lock. The filter of the note
+"Loop filter set by its settling tail" brings that lock to 2.49 us.
