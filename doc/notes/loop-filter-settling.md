@@ -59,15 +59,26 @@ The loop bench at tt with the new filter (`signoff sim signoff/krespur.toml loop
 "Pump balance at fast, hot, low-supply corners") locked at 2.49 us instead of
 2.90 us, with the window starting 0.11 us after lock. Its harmonics fell from
 -43.6 to -51.1 dBc and the reference spur reads -85.0 dBc, 18.1 dB over the
-12.5 MHz floor. The pulse excess fell from 5.7 ns at 1.4 us by a factor of
-0.58 every 200 ns, a time constant of 0.37 us as the model gives, down to
-about 0.4 ns at 2.4 us. From there it slowed (0.27, 0.19, 0.14, 0.11 and
-0.09 ns at 2.6 to 3.4 us), so a second, slower part remains. Because the notch
-leaves only 3.1 uV of 25 MHz ripple on vctrl at tt, that remainder still moves
-the window's halves by 10.9 dB at 25 MHz, 3.2 dB at 50 MHz and 2.6 dB at
-75 MHz, and spur_window_settled stays open.
+12.5 MHz floor. The pulse excess fell from 5.7 ns at 1.4 us by a factor of about 0.58 every
+200 ns, a time constant of 0.37 us as the model gives. It does not fall to
+zero but to a steady 0.075 ns or so, the phase offset at which the pump's own
+charge at zero offset is cancelled (pump_q0), and its distance from that value
+kept falling by 0.57 to 0.59 every 200 ns to the end of the run (0.34, 0.19,
+0.11, 0.064 and 0.038 ns at 2.4 to 3.2 us). At the window's start the
+decaying part is still 2.5 times the steady one, and because the notch leaves
+only 3.1 uV of 25 MHz ripple on vctrl at tt, it moves the window's halves by
+10.9 dB at 25 MHz, 3.2 dB at 50 MHz and 2.6 dB at 75 MHz. spur_window_settled
+stays open.
 
-The slower part is not yet explained. Its size, under 0.1 ns of pulse excess,
-is a few tenths of a percent of Icp over a pulse, the scale of the pump's
-leakage and of the replica's slow bias settling, and a run to a later stop or
-a probe of vbp and hold over the window would separate the two.
+## What would settle it
+
+At tt the loop starts 0.15 V above its locked vctrl, because 800 MHz falls low
+in band 2 (0.368 V) while the preset level is 0.435 vdd, and the output peaks
+at 948 MHz. The tail's amplitude follows that start. To bring the decaying
+part under a tenth of the steady one the window would have to start about
+1.3 us later, a stop near 5 us, which costs about 40% more of the loop bench's
+time than CI can give. The other way is a preset nearer the locked level, for
+example a preset tap chosen with the band word from the same VCO runs that
+choose the band, so that the acquisition and its tail start small. That is a
+change of the pump's preset and of the top level's ports, and it is the next
+step for this row.
