@@ -192,4 +192,4 @@ those readings.
      - A shorter run reads a spur window that is still settling, 6 dB high at tt.
      - medium
      - The loop bench prints the 25, 50 and 75 MHz ripple over each half of its window, and a project row holds the halves within 1 dB.
-     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner. The loop's slowest pole sets the tail, so the filter moved to 90 pF and 6.8 kohm (0.37 us in place of 0.6 us at tt). spur_window_settled is still open at tt, where a slower remainder moves the 3 uV of 25 MHz ripple by 10.9 dB (design note "Loop filter set by its settling tail").
+     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner. The loop's slowest pole sets the tail, so the filter moved to 90 pF and 6.8 kohm (0.37 us in place of 0.6 us at tt). spur_window_settled is still open at tt, where the loop starts 0.15 V above its locked vctrl and the remaining tail moves the 3 uV of 25 MHz ripple by 10.9 dB (design note "Loop filter set by its settling tail").
