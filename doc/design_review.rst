@@ -107,7 +107,7 @@ those readings.
      - While preset is high the PFD keeps up asserted, so the loop starts 0.25 V above the preset level and overshoots to 1020 MHz at tt.
      - medium
      - The PFD is held in reset while preset is high (its preset input joins en and the reset delay in the reset gate).
-     - lock_time at every corner in the loop bench, which prints the peak output frequency after enable (peak_mhz).
+     - lock_time at every corner in the loop bench, which prints the peak output frequency after enable (peak_mhz). With the quieter VCO, 800 MHz lies in band 2 at 0.368 V at tt, 0.15 V under the preset level, so the output still peaks at 948 MHz there and locks at 2.49 us (design note "Loop filter set by its settling tail").
    * - L3
      - The pump's down cascode is 134 mV out of saturation at 0.3 V at ss_hot.
      - high
