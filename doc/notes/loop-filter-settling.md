@@ -70,6 +70,16 @@ only 3.1 uV of 25 MHz ripple on vctrl at tt, it moves the window's halves by
 10.9 dB at 25 MHz, 3.2 dB at 50 MHz and 2.6 dB at 75 MHz. spur_window_settled
 stays open.
 
+At ss_hot and ss_cold (same command, `--out build/sim_loop_f_CORNER`) the
+halves differ by 2.32 and 2.59 dB, against 4.60 and 3.82 dB with the first
+filter. At ss_hot the ripple grows from the first half to the second (the dn
+pulse's excess rises from 0.07 to 0.17 ns over the window), because the two
+slow poles are complex there (s / 2 pi = -457 +- 142j kHz in the model)
+and the tail swings through its steady value once. Lock came at 2.11 and
+1.88 us, spur_window_locked holds with 0.49 and 0.72 us, and the harmonics
+stand at -52.7 and -55.0 dBc. The ff_cold run did not finish inside the
+bench's limit, because it ran at the lowest priority beside a CI run.
+
 ## What would settle it
 
 At tt the loop starts 0.15 V above its locked vctrl, because 800 MHz falls low
