@@ -127,7 +127,7 @@ those readings.
      - The VCO's supply pushing is unknown, while the chip's supply carries the converter's ripple.
      - medium
      - None in the rows. The figure belongs in the datasheet.
-     - The tune bench prints the pushing in the band that holds 800 MHz with the most margin, at 0.525 V control and vdd +-50 mV (pushing_mhz_per_v, 342 MHz/V at tt in band 2).
+     - The tune bench prints the pushing in the band that holds 800 MHz with the most margin, at 0.525 V control and vdd +-50 mV (pushing_mhz_per_v). In the CI run of commit 748ee05 it was 342 MHz/V at tt, 697 MHz/V at ss_hot, 1065 MHz/V at ss_cold and -264 MHz/V at ff_cold, for the datasheet.
    * - L7
      - Magic extracts every gate finger as a device, so the drawn pump would take the loop to about 313 instances and past CI's limit.
      - high

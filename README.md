@@ -18,52 +18,59 @@ ngspice through d_cosim with Verilator.
 ## Results
 
 Figures from the schematic (no layout is drawn yet), from the `.ci/run` of
-commit "Loop bench stops at 3.6 us, 25 reference periods after a lock that the
-held preset brings earlier" (`signoff run`, four corners, 30 fixed-seed samples
-a corner for the pump mismatch). The tt column is its tt run, the last column
-the worst of its four corners. The model rows are estimates from .noise.
+commit 748ee05 ("Pending follows the runs of the new filter", `signoff run`,
+four corners, 30 fixed-seed samples a corner for the pump mismatch and the
+twin-T). The tt column is its tt run, the last column the worst of its four
+corners. The model rows are estimates from .noise.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Reach of 580 MHz | at least 0 MHz | 138.9 MHz | 51.8 MHz (ss_hot) | tune bench, schematic |
-| Reach of 920 MHz | at least 0 MHz | 164.1 MHz | 29.9 MHz (ss_cold) | tune bench, schematic |
-| Pump mismatch, 30 samples | at most 5% | 3.51% | 4.49% (ss_cold) | cp bench, schematic |
-| Pump systematic mismatch | at most 1% | 0.16% | 0.68% (ss_hot) | cp bench, schematic |
+| Reach of 580 MHz | at least 0 MHz | 75.3 MHz | 35.0 MHz (ss_cold) | tune bench, schematic |
+| Reach of 920 MHz | at least 0 MHz | 179.8 MHz | 14.2 MHz (ss_cold) | tune bench, schematic |
+| Reach of 580 MHz, ff at 1.08 V and 125 C | at least 0 MHz | | 42.1 MHz | tune bench, schematic |
+| Pump mismatch, 30 samples | at most 5% | | 4.59% (ss_cold) | cp bench, schematic |
+| Pump systematic mismatch | at most 1% | 0.03% | 0.22% (ss_cold) | cp bench, schematic |
+| Pump systematic mismatch, ff at 1.08 V and 125 C | at most 1% | | 0.25% | cp bench, schematic |
 | Pump source devices' margin | at least 50 mV | 72.5 mV | 57.7 mV (ss_cold) | cp bench, schematic |
-| Pump current for out +-40 mV | at most 2% | 0.59% | 1.57% (ss_hot) | cp bench, schematic |
+| Pump current for out +-40 mV | at most 2% | 0.69% | 1.65% (ss_hot) | cp bench, schematic |
 | Pump stack headroom | at least 0 mV | -36.4 mV | -121.7 mV (ss_hot), open | cp bench, schematic |
-| Charge at zero offset | at most 10 fC | | 7.2 fC (ss_cold) | pumpgain bench, schematic |
-| Replica loop phase margin | at least 60 deg | 69.0 deg | 68.1 deg (ff_cold) | replica bench, schematic |
-| Phase margin at N = 24 | at least 45 deg | 52.2 deg | 50.7 deg (ff_cold) | model bench, schematic |
-| Phase margin at N = 36 | at least 45 deg | 53.2 deg | 51.3 deg (ff_cold) | model bench, schematic |
-| Integrated jitter | at most 8 ps | 47.2 ps | 60.9 ps (ss_hot), open | model bench, schematic |
-| Twin-T at 25 MHz | at most -18 dB | -77.6 dB | -20.5 dB (ff_cold) | notch bench, schematic |
+| Charge at zero offset | at most 10 fC | | 7.3 fC (ss_cold) | pumpgain bench, schematic |
+| Replica loop phase margin | at least 60 deg | 71.1 deg | 70.8 deg (ff_cold) | replica bench, schematic |
+| Phase margin at N = 24 | at least 45 deg | 50.3 deg | 50.3 deg (tt) | model bench, schematic |
+| Phase margin at N = 36 | at least 45 deg | 51.8 deg | 50.2 deg (ff_cold) | model bench, schematic |
+| Integrated jitter | at most 8 ps | 19.1 ps | 19.9 ps (ss_cold), open | model bench, schematic |
+| Twin-T at 25 MHz, 30 samples | at most -18 dB | | -20.5 dB (ff_cold) | notch bench, schematic |
 
-In that run the loop bench simulated every corner and then stopped on a
-rounding fault before its analysis (its window ended 0.3 fs past the data).
-The loop rows below come from those waveforms, analysed afterwards by the
-bench's own code as fixed in commit "Loop bench ends its spur window on the
-run's last time point", with its VCO gain runs at the locked vctrl.
+The loop bench at N = 32 in the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock time from cold start, N = 32 | at most 4 us | 1.82 us | 1.38 us | 1.89 us | 2.07 us |
-| Frequency error after lock | at most 0.1% | 0.012% | 0.008% | 0.020% | 0.013% |
-| Reference spur | at most -45 dBc | -88.4 dBc (floor bound) | -62.0 dBc | -58.6 dBc | -60.3 dBc |
-| Spurs at 2 and 3 times fref | at most -45 dBc | -55.5 dBc | -55.6 dBc | -51.0 dBc | -55.7 dBc |
-| Spur window, halves | at most 1 dB | 3.4 dB, open | 1.5 dB, open | 4.3 dB, open | 5.8 dB, open |
-| Ripple over the 12.5 MHz floor | at least 10 dB | -0.8 dB, open | 30.5 dB | 58.8 dB | 37.6 dB |
-| Even/odd output periods | at most 1 ps | 0.09 ps | 0.03 ps | 0.48 ps | 0.16 ps |
-| Supply current at 800 MHz | at most 2.5 mA | 2.09 mA | | | |
-| Locked vctrl | 0.3 to 0.75 V | 0.551 V | 0.478 V | 0.439 V | 0.521 V |
+| Lock time from cold start | at most 4 us | 2.49 us | 2.11 us | 1.88 us | 1.82 us |
+| Frequency error after lock | at most 0.1% | 0.025% | 0.010% | 0.008% | 0.005% |
+| Reference spur | at most -45 dBc | -85.0 dBc | -62.0 dBc | -65.9 dBc | -68.3 dBc |
+| Spurs at 2 and 3 times fref | at most -45 dBc | -51.1 dBc | -52.7 dBc | -55.0 dBc | -60.7 dBc |
+| Spur window after lock | at least 0 us | 0.11 us | 0.49 us | 0.72 us | 0.78 us |
+| Spur window, halves | at most 1 dB | 10.9 dB, open | 2.3 dB, open | 2.6 dB, open | 1.2 dB, open |
+| Ripple over the 12.5 MHz floor | at least 10 dB | 18.1 dB | 45.0 dB | 26.5 dB | 48.6 dB |
+| Even/odd output periods | at most 1 ps | 0.17 ps | 0.14 ps | 0.28 ps | 0.07 ps |
+| Supply current at 800 MHz | at most 2.5 mA | 2.02 mA | | | |
+| Locked vctrl | 0.3 to 0.75 V | 0.368 V | 0.506 V | 0.452 V | 0.619 V |
+| Peak after enable | | 947.6 MHz | 803.4 MHz | 809.9 MHz | 806.6 MHz |
 
-The jitter estimate is set by the V-to-I's own noise referred to vctrl, 65 to
-96% of it at the worst N (design note "Jitter over its limit, set by the
-V-to-I's noise"), so the loop filter and pump current were left as they were.
-The pump's stack headroom is out of reach at ss_hot, where two devices at Vdsat
-and a switch do not fit in 0.3 V, and its output current is held instead. The
-loop bench stops at 3.6 us, and its spur window is still settling there (design
-note "Loop bench over its time limit").
+The tune bench also prints the VCO's supply pushing in the band that holds
+800 MHz, at 0.525 V control and vdd +-50 mV: 342 MHz/V at tt, 697 MHz/V at
+ss_hot, 1065 MHz/V at ss_cold and -264 MHz/V at ff_cold. The chip's supply
+carries the converter's ripple, so this figure belongs in the datasheet.
+
+The jitter estimate is set by the V-to-I's own noise referred to vctrl, 71 to
+81% of it at the worst N (design note "V-to-I noise and the band switches").
+The loop filter, 6.8 kohm and 90 pF with the twin-T, was chosen for the tail
+with which the loop settles (design note "Loop filter set by its settling
+tail"). At tt the loop starts 0.15 V above its locked vctrl, because 800 MHz
+lies low in band 2, so it overshoots to 948 MHz and its spur window is still
+settling at 3.6 us. The pump's stack headroom is out of reach at ss_hot, where
+two devices at Vdsat and a switch do not fit in 0.3 V, and its output current
+is held instead.
 
 Relock at tt, from `make relock` with the loop deck's trapezoidal integration
 of commit "PFD on true single-phase flip-flops with keepers" (schematic): the

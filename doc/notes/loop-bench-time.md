@@ -129,3 +129,10 @@ replica, vtoi and notch under about 1 minute a corner. The spec check took
 0.15 V under the preset level, so it peaks at 937 MHz and locked at 2.90 us;
 the window that starts at 2.6 us lay before lock. The filter of the note
 "Loop filter set by its settling tail" brings that lock to 2.49 us.
+
+With that filter and the mended pump, the `.ci/run` of commit 748ee05 took
+86 minutes in all on a machine that carried three loop runs at the lowest
+priority beside it. The loop bench took 84 minutes at tt, 70 at ss_hot, 73 at
+ss_cold and 84 at ff_cold, model 10 to 13, tune 5 to 8 (6 at the crossed
+corner), pumpgain 5 to 6, cp with its 30 samples 2 to 6, pfdhold about 1, and
+replica, vtoi and notch with its 30 samples under 1 minute a corner.

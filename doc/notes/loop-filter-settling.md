@@ -78,7 +78,10 @@ slow poles are complex there (s / 2 pi = -457 +- 142j kHz in the model)
 and the tail swings through its steady value once. Lock came at 2.11 and
 1.88 us, spur_window_locked holds with 0.49 and 0.72 us, and the harmonics
 stand at -52.7 and -55.0 dBc. The ff_cold run did not finish inside the
-bench's limit, because it ran at the lowest priority beside a CI run.
+bench's limit, because it ran at the lowest priority beside a CI run. In the
+`.ci/run` of commit 748ee05, whose loop figures at the other three corners are
+those above, ff_cold locked at 1.82 us and its halves differ by 1.18 dB
+(0.43 dB with the first filter).
 
 ## What would settle it
 
