@@ -36,3 +36,6 @@ crossing outside the locked corners and is not a row.
 The reset delay chain's length went from 0.5 um to 0.56 um so that the reset
 pulse stays as before: 1.0 ns at tt and 1.57 ns at ss_hot with 10 fF loads,
 against 1.01 ns and 1.57 ns with the 7474-style cells, on the same deck.
+The chain was later lengthened to 1.05 um for the source-switched pump, whose
+turn-on the reset pulse must exceed three times at ss_cold (design note
+"Source-switched pump with clamped nodes").
