@@ -18,10 +18,4 @@ xcn2 mc out cap_cmim w=22.31u l=22.31u
 xrh1 mc vss vss rppd w=2u l=65.42u b=0            ; Rn/2 as two Rn units in parallel
 xrh2 mc vss vss rppd w=2u l=65.42u b=0
 
-* estimated wire loads
-cw_in in vss 15f
-cw_cap cap vss 10f
-cw_mr mr vss 4f
-cw_mc mc vss 4f
-cw_out out vss 8f
 .ends lf
