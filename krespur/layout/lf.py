@@ -71,7 +71,7 @@ def draw(devices):
     for x in (266.0, 272.0, 278.0, 284.0, 290.0, 296.0):
         place(cell, tap, x, -2.6)
     stack(cell, devices, rx + 2, -2.1, 1, 5, 2, 1)
-    rect(cell, METAL[5], -0.6, -8.0, 339.0, -1.2)
+    rect(cell, METAL[5], -0.6, -8.0, 345.0, -1.2)
     for x in (xs[0], xs[2], xs[3], xs[5]):
         bar(cell, 1, x + 1, -1.2, bottom + 0.3)
     rect(cell, METAL[1], xs[0] - 1.5, -1.2, xs[0] - 0.7, head_high)
@@ -116,10 +116,11 @@ def draw(devices):
     right = C_X + NOTCH_C
 
     # cn2a and cn2b: top plates on mr, bottom plates on vss
-    rect(cell, METAL[5], 335.0, -8.0, 339.0, ys[3] + 19)
+    # vss metal5 is kept out from under the mr track, which would load mr
+    rect(cell, METAL[5], 341.0, -8.0, 345.0, ys[3] + 19)
     rect(cell, METAL[6], 335.0, ys[0] + 3, 339.0, ys[3] + 8)
     for y in (ys[0], ys[3]):
-        rect(cell, METAL[5], right, y + 14, 339.0, y + 19)
+        rect(cell, METAL[5], right, y + 14, 345.0, y + 19)
         rect(cell, METAL[6], right - 1, y + 3, 339.0, y + 8)
     rect(cell, METAL[6], TRACK_X - 2, ys[3] + 3, C_X + 2, ys[3] + 8)
     stack(cell, devices, TRACK_X, ys[3] + 5.5, 2, 6, 2, 2)
