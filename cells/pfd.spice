@@ -17,9 +17,6 @@ xk_n qb q vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xkx_p x qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x high after a set
 xkx_n1 x ck s3 vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds x low after a reset while ck is high
 xkx_n2 s3 qb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; p2 leaks enough to set qb at ff, 125 C and 1.08 V
-cw_x x vss 1f
-cw_qb qb vss 1f
-cw_q q vss 2f
 .ends pfd_ff
 
 .subckt pfd ref_in fb en preset up upb dn dnb refb vdd vss
@@ -90,12 +87,4 @@ xdk1_p dnb dn vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u p
 xdk2_n dn dnb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdk2_p dn dnb vdd vdd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* estimated wire loads
-cw_refb refb vss 3f
-cw_fbb fbb vss 2f
-cw_rst rst vss 3f
-cw_up up vss 3f
-cw_upb upb vss 3f
-cw_dn dn vss 3f
-cw_dnb dnb vss 3f
 .ends pfd
