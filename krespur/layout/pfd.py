@@ -32,6 +32,10 @@ RAIL = {"n": "vss", "p": "vdd"}
 OUTPUTS = ["up", "upb", "dn", "dnb"]
 INPUTS = ["ref_in", "fb", "en", "preset", "refb"]
 
+# the flip-flop outputs cross the reset group, whose two halves differ, so they
+# run on the outermost tracks, one empty track clear of the other nets
+APART = ["qu", "qd"]
+
 # device columns of each group: (from the left, from the centre outwards)
 IN_ROWS = ((["1_n", "2_n"], []), (["1_p", "2_p"], []))
 FF_ROWS = ((["n1", "n2", "n3", "n4", "k_n", "kx_n1", "kx_n2"], []),
@@ -196,23 +200,32 @@ def terminals_of(template, origin, mirrored, lookup, group):
     return found
 
 
-def pack(intervals, partner, width, first, step):
-    """Left-edge packing that keeps a pair of mirrored nets on one track: net -> (y, x0, x1)."""
+def pack(intervals, partner, first, step, apart=()):
+    """Left-edge packing that keeps a pair of mirrored nets on one track: net -> (y, x0, x1).
+
+    Nets in apart go on the outermost track, one empty track beyond the rest.
+    """
     rows, placed = [], {}
 
     def fits(row, x0, x1):
         return all(x1 + 0.145 + 0.25 <= a - 0.145 or b + 0.145 + 0.25 <= x0 - 0.145 for a, b in row)
 
-    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
+    ordered = sorted(intervals.items(), key=lambda item: (item[0] in apart, item[1][0], item[0]))
+    for net, (x0, x1) in ordered:
         if net in placed:
             continue
+        if net in apart and not any(name in apart for name in placed):
+            rows += [[], []]
         group = [(net, x0, x1)]
         other = partner.get(net)
         if other and other != net and other in intervals:
             ox0, ox1 = intervals[other]
             if ox0 > x1 + 0.6 or x0 > ox1 + 0.6:
                 group.append((other, ox0, ox1))
+        start = len(rows) - 1 if net in apart else 0
         for index, row in enumerate(rows + [[]]):
+            if index < start:
+                continue
             if all(fits(row, a, b) for _, a, b in group) and (len(group) == 1 or fits([group[0][1:]], *group[1][1:])):
                 break
         if index == len(rows):
@@ -325,7 +338,7 @@ def draw(devices):
                 middle = (x0 + x1) / 2
                 x0, x1 = snap(middle - 0.25), snap(middle + 0.25)
             intervals[net] = (x0, x1)
-        tracks[channel], count[channel] = pack(intervals, partner, width, first, step)
+        tracks[channel], count[channel] = pack(intervals, partner, first, step, APART)
 
     bottom_edge = snap(BOTTOM_FIRST - TRACK * count["bottom"])
     top_edge = snap(TOP_FIRST + TRACK * count["top"])
