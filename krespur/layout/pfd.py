@@ -1,11 +1,4 @@
-"""Phase-frequency detector on the kit's PCells.
-
-Every device has its own column of three Metal2 slots (gate and the two
-strips). NMOS terminals drop through the vss rail into a Metal3 channel below,
-PMOS terminals rise through the vdd rail into one above, and a Metal4 spine
-joins the two channels for every net that needs both or is a port. The up and
-down halves are mirror images about the centre, routing included.
-"""
+"""Phase-frequency detector on the kit's PCells, its up and down halves drawn as mirror images."""
 import math
 import re
 from pathlib import Path
@@ -19,13 +12,13 @@ SCHEMATIC = Path(__file__).resolve().parents[2] / "cells/pfd.spice"
 PITCH = 0.55          # Metal2 slots: a via pad (0.29) and 0.21 of space with margin
 TRACK = 0.5           # Metal3 tracks
 NMOS_BOTTOM = 0.0     # NMOS active bottoms
-PMOS_TOP = 7.0        # PMOS active tops; the 4 um devices end 0.5 um above the NMOS row's well gap
+PMOS_TOP = 7.0        # PMOS active tops
 VSS_RAIL = (-1.5, -0.9)
 VDD_RAIL = (7.9, 9.1)
 GATE_REACH = 0.5      # gate contact beyond the active edge
 BOTTOM_FIRST = -2.0
 TOP_FIRST = 9.6
-NWELL_SPAN = (2.5, 9.5)
+NWELL_SPAN = (2.5, 9.5)   # 0.5 um clear of the 2 um NMOS and under the 4 um PMOS
 TAP_SPACING = 6.0
 
 RAIL = {"n": "vss", "p": "vdd"}
