@@ -395,6 +395,13 @@ class Design:
 PRESENT = Design(r=6.8e3, c=90e-12, cn=0.75e-12, icp=30e-6)
 
 
+def design_loop(record, design, divide):
+    """The loop of one N of a corner's record (the model bench's model.json) with the nodal filter of `design`."""
+    lf = design.filter(record["filter"]["res_scale"], record["filter"]["cap_scale"])
+    return Loop(icp=design.icp, kvco=record["divides"][str(divide)]["kvco"], divide=int(divide),
+                impedance=lf.impedance)
+
+
 def design_results(record, design, vtoi_scale=1.0):
     """Every N of a corner's record (the model bench's model.json) with the nodal filter of
     `design` in place of lf, its resistors' 4kT at the record's own temperature.
@@ -420,7 +427,7 @@ def design_results(record, design, vtoi_scale=1.0):
                    "vtoi": lambda f, k=at_n["vtoi"]: vtoi_scale * (k[0] + k[1] / f)},
             vco=lambda f, n=at_n: ring_phase_noise(f, n["carrier"], n["ring"][0], n["ring"][1],
                                                    n["istage"], n["stages"]))
-        loop = Loop(icp=design.icp, kvco=at_n["kvco"], divide=int(divide), impedance=lf.impedance)
+        loop = design_loop(record, design, divide)
         results.append(evaluate(loop, sources, grid))
     return results
 

@@ -53,10 +53,7 @@ def main():
             results = loopmodel.design_results(record, design, args.vtoi_scale)
             jitter, margin = loopmodel.worst(results)
             middle = next(result for result in results if result.divide == 32)
-            lf = design.filter(record["filter"]["res_scale"], record["filter"]["cap_scale"])
-            loop = loopmodel.Loop(icp=design.icp, kvco=record["divides"]["32"]["kvco"], divide=32,
-                                  impedance=lf.impedance)
-            tail_us = -1e6 / loop.slowest_pole().real
+            tail_us = -1e6 / loopmodel.design_loop(record, design, 32).slowest_pole().real
             print(f"| {name} | {design.r / 1e3:g} k | {design.c * 1e12:g} p | {design.cn * 1e12:g} p | "
                   f"{design.icp * 1e6:g} u | {record['corner']['name']} | "
                   f"{jitter.jitter_s * 1e12:.2f} ps ({jitter.divide}) | {margin.margin_deg:.1f} deg ({margin.divide}) | "
