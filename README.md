@@ -57,8 +57,9 @@ The loop bench at N = 32 in the same run:
 | Locked vctrl | 0.3 to 0.75 V | 0.368 V | 0.506 V | 0.452 V | 0.619 V |
 | Peak after enable | | 947.6 MHz | 803.4 MHz | 809.9 MHz | 806.6 MHz |
 
-The tune bench also prints the VCO's supply pushing in the band that holds
-800 MHz, at 0.525 V control and vdd +-50 mV: 342 MHz/V at tt, 697 MHz/V at
+In the same run the tune bench also printed the VCO's supply pushing
+(schematic) in the band that holds 800 MHz, at 0.525 V control and vdd
++-50 mV: 342 MHz/V at tt, 697 MHz/V at
 ss_hot, 1065 MHz/V at ss_cold and -264 MHz/V at ff_cold. The chip's supply
 carries the converter's ripple, so this figure belongs in the datasheet.
 
