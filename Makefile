@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/krespur.toml
+DRAWN_CONFIGS := signoff/pfd.toml signoff/lf.toml
 
 .PHONY: all tables divider layout unit test relock plots clean
 
@@ -22,7 +23,9 @@ build/divider/divider.so: rtl/divider.sv tools/build_divider.sh
 unit: divider
 	$(PYTHON) -m pytest -q tests
 
-test: all unit
+# each drawn block alone first, then the whole design
+test: all unit layout
+	for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(SIGNOFF_CONFIG)
 
 relock: divider

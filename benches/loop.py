@@ -16,7 +16,7 @@ TARGET_N = 32
 STOP = 3.6e-6
 SPUR_WINDOW = 25 / FREF
 HARMONICS = (1, 2, 3)
-SAVED = ["v(clk)", "v(xpll.vctrl)", "v(xpll.cp_out)", "v(xpll.up)", "v(xpll.dn)", "i(vdd)"]
+SAVED = ["v(clk)", "v(xpll.vctrl)", "v(xpll.xcore.cp_out)", "v(xpll.xcore.up)", "v(xpll.xcore.dn)", "i(vdd)"]
 BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
@@ -160,7 +160,7 @@ def time_average(time, values, start, stop=None):
 
 
 def analyse(data, edges, ends, freqs, divide, stop, vdd):
-    time, vctrl, cp_out = data["time"], data["v(xpll.vctrl)"], data["v(xpll.cp_out)"]
+    time, vctrl, cp_out = data["time"], data["v(xpll.vctrl)"], data["v(xpll.xcore.cp_out)"]
     target = divide * FREF
     start = stop - SPUR_WINDOW
     period = 1 / FREF
@@ -178,7 +178,7 @@ def analyse(data, edges, ends, freqs, divide, stop, vdd):
         result[f"a{harmonic}"] = measure.tone_amplitude(time, vctrl, harmonic * FREF, start, stop)
         result[f"halves{harmonic}"] = measure.half_window_change_db(time, vctrl, harmonic * FREF, start, stop)
     for name in ("up", "dn"):
-        wave = data[f"v(xpll.{name})"]
+        wave = data[f"v(xpll.xcore.{name})"]
         result[f"{name}_start"] = measure.time_above(time, wave, vdd / 2, start, start + period)
         result[f"{name}_end"] = measure.time_above(time, wave, vdd / 2, stop - period, stop)
     return result

@@ -14,7 +14,7 @@ from krespur import measure, ngspice  # noqa: E402
 VDD = 1.2
 LOCKED_AT = 3.0e-6  # the loop bench locks at 2.6 us at tt; 0.4 us more so that the loop has settled
 RELOCK_LIMIT = 4e-6
-CELLS = ("pfd", "cp", "lf", "vco", "presc")
+CELLS = ("pfd", "cp", "lf", "core", "vco", "presc")
 
 
 def includes(folder):

@@ -1,9 +1,7 @@
 * krespur top level: analog leaves and the divider's co-simulation
 
 .subckt krespur ref_in ibias en band0 band1 n5 n4 n3 n2 n1 n0 clk_out vdd vss
-xpfd ref_in fb en preset up upb dn dnb refb vdd vss pfd
-xcp up upb dn dnb cp_out hold ibias en preset vdd vss cp
-xlf cp_out hold vctrl vss lf
+xcore ref_in fb en preset ibias vctrl refb vdd vss core
 xvco vctrl band0 band1 en vco_ck clk_out vdd vss vco
 xpresc vco_ck en ck2 vdd vss presc
 
@@ -22,7 +20,6 @@ cw_refb refb vss 6f
 cw_fb fb vss 6f
 cw_preset preset vss 8f
 cw_vctrl vctrl vss 10f
-cw_cp_out cp_out vss 8f
 
 .model divider_adc adc_bridge(in_low={vdd/2-0.1} in_high={vdd/2+0.1} rise_delay=10p fall_delay=10p)
 .model divider_cosim d_cosim(simulation="$ROOT/build/divider/divider.so" delay=10p)

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from krespur import layout  # noqa: E402
 
-BLOCKS = ["pfd", "cp", "lf"]
+BLOCKS = ["pfd", "lf"]
 
 
 def main():

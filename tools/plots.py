@@ -24,7 +24,7 @@ def lock_plot(run, out, divide=32):
     top.set_ylabel("f, N periods (MHz)")
     top.set_ylim(500, 1100)
     bottom.plot(data["time"] * 1e6, data["v(xpll.vctrl)"], lw=1, label="vctrl")
-    bottom.plot(data["time"] * 1e6, data["v(xpll.cp_out)"], lw=0.6, alpha=0.7, label="cp_out")
+    bottom.plot(data["time"] * 1e6, data["v(xpll.xcore.cp_out)"], lw=0.6, alpha=0.7, label="cp_out")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="lower right")

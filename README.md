@@ -17,7 +17,7 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the `.ci/run` of
+Figures from the schematic (the core is not drawn yet), from the `.ci/run` of
 commit 748ee05 ("Pending follows the runs of the new filter", `signoff run`,
 four corners, 30 fixed-seed samples a corner for the pump mismatch and the
 twin-T). The tt column is its tt run, the last column the worst of its four
@@ -80,6 +80,19 @@ stopped for 1 us, against 4 us. It has not been run on the present circuit.
 
 ![Loop filter response at tt](doc/plots/notch_tt.png)
 
+## Layout
+
+pfd and lf are drawn (krespur/layout/, design notes "PFD layout" and "Loop
+filter layout"); cp and the core cell that joins the three are not drawn yet,
+so the loop and the pump's rows above run on the schematic. Each drawn block
+passes DRC and LVS in its own configuration, with one row on its extraction
+(`signoff run` of each, on this machine, before landing):
+
+| Block | Size | Extracted devices | Row | Figure |
+|---|---|---|---|---|
+| pfd | 77.9 x 18.8 um | 78 transistors | node x of the down flip-flop, rise over 3 us of fb high (at most 50 mV) | 5.3 to 7.7 mV over the four corners |
+| lf | 345.6 x 262.3 um | 27, two of them dummy resistors | twin-T null at tt (24 to 26 MHz) | 24.86 MHz |
+
 ## Blocks
 
 | Block | File | Ports |
@@ -87,6 +100,7 @@ stopped for 1 us, against 4 us. It has not been run on the present circuit.
 | pfd | cells/pfd.spice | ref_in fb en preset up upb dn dnb refb vdd vss |
 | cp | cells/cp.spice | up upb dn dnb out hold ibias en preset vdd vss |
 | lf | cells/lf.spice | in cap out vss |
+| core | cells/core.spice | ref_in fb en preset ibias vctrl refb vdd vss |
 | vco | cells/vco.spice | vctrl band0 band1 en ck ck_out vdd vss |
 | presc | cells/presc.spice | ck en ck2 vdd vss |
 | divider | rtl/divider.sv | ck2 refb en n[5:0] fb preset (packed as in[8:0], out[1:0]) |
@@ -106,6 +120,9 @@ make test
 ```
 
 `make` regenerates the sizing tables and builds the divider's co-simulation
-library. `make test` runs the unit tests and then `signoff run` on
-signoff/krespur.toml. `make relock` runs the relock transients at tt, which are
+library. `make layout` draws the drawn blocks into build/layout/ with gdstk on
+the PDK's PCells (through the klayout Python module). `make test` runs the unit
+tests, draws the layout, runs `signoff run` on each drawn block's own
+configuration (signoff/pfd.toml and signoff/lf.toml: DRC, LVS, extraction and
+one row on the block alone) and then on signoff/krespur.toml. `make relock` runs the relock transients at tt, which are
 too long for CI, and writes its results to the page "Relock at tt" in doc/.
