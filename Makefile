@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/krespur.toml
-DRAWN_CONFIGS := signoff/pfd.toml signoff/lf.toml
+DRAWN_CONFIGS := signoff/pfd.toml signoff/cp.toml signoff/lf.toml signoff/core.toml
+DRAWN := pfd cp lf core
 
-.PHONY: all tables divider layout unit test relock plots clean
+.PHONY: all tables divider layout folded unit test relock plots clean
 
 all: tables divider
 
@@ -17,6 +18,14 @@ divider: build/divider/divider.so
 layout:
 	$(PYTHON) tools/draw.py --out build/layout
 
+# magic's extraction with each cell's gate fingers folded back, the netlists that the benches simulate
+folded: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) tools/fold.py build/extracted/$$cell.spice --cell $$cell --schematic cells/*.spice \
+	    --out build/folded/$$cell.spice || exit 1; \
+	done
+
 build/divider/divider.so: rtl/divider.sv tools/build_divider.sh
 	bash tools/build_divider.sh
 
@@ -24,7 +33,7 @@ unit: divider
 	$(PYTHON) -m pytest -q tests
 
 # each drawn block alone first, then the whole design
-test: all unit layout
+test: all unit folded
 	for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(SIGNOFF_CONFIG)
 

@@ -18,8 +18,11 @@ QUIET = {"vdd", "vss", "0"}
 MID_RANGE = 0.525
 
 
+PORTS = ["ref_in", "fb", "en", "preset", "ibias", "vctrl", "refb", "vdd", "0"]
+
+
 def core_capacitors(text):
-    """Every wiring capacitor of the core, its nets under the extraction's flat names."""
+    """Every wiring capacitor of the core, its nets under the extraction's flat names, and its ports."""
     subckts = netlist.parse(text, os.environ["SIGNOFF_NETLIST"])
     if "core" not in subckts:
         raise ValueError(f"no subcircuit core in {os.environ['SIGNOFF_NETLIST']}")
@@ -27,12 +30,13 @@ def core_capacitors(text):
     for name, subckt in subckts.items():
         if name == "core" or name.startswith("core__"):
             found.extend((a, b, farads) for _, a, b, farads in subckt.capacitors)
-    return found
+    return found, dict(zip(subckts["core"].ports, PORTS))
 
 
-def fundamentals(nets, folder, vdd):
+def fundamentals(nets, ports, folder, vdd):
     """25 MHz amplitude of each net with the loop in lock: ref_in and fb in phase."""
-    saved = [f"v(xdut.{net})" for net in sorted(nets)]
+    probes = {net: f"v({ports[net]})" if net in ports else f"v(xdut.{net})" for net in nets}
+    saved = sorted(set(probes.values()))
     stop = PERIODS / FREF
     deck = f"""* core with the reference and feedback in phase
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -44,7 +48,7 @@ vref refsrc 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rref refsrc ref_in 50
 vfb fb 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 ibias ibias 0 20u
-xdut ref_in fb en preset ibias vctrl refb vdd 0 core
+xdut {' '.join(PORTS)} core
 crefb refb 0 5f
 cvco vctrl 0 0.2p
 .ic v(vctrl)={MID_RANGE} v(xdut.hold)={MID_RANGE} v(xdut.cp_out)={MID_RANGE}
@@ -61,21 +65,20 @@ wrdata coupling.txt {' '.join(saved)}
     ngspice.run(deck, folder, "coupling")
     data = raw.read_wrdata(Path(folder) / "coupling.txt", saved)
     start = (PERIODS - MEASURED) / FREF
-    return {net: measure.tone_amplitude(data["time"], data[f"v(xdut.{net})"], FREF, start, stop)
-            for net in nets}
+    return {net: measure.tone_amplitude(data["time"], data[probes[net]], FREF, start, stop) for net in nets}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    capacitors = core_capacitors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    capacitors, ports = core_capacitors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     missing = [victim for victim in VICTIMS if not any(victim in (a, b) for a, b, _ in capacitors)]
     if missing:
         raise ValueError(f"no wiring capacitor on {', '.join(missing)} in the core's netlist")
 
     coupled = [(a, b, farads) for a, b, farads in capacitors if (a in VICTIMS) != (b in VICTIMS)]
     aggressors = {b if a in VICTIMS else a for a, b, _ in coupled} - QUIET - FILTER
-    amplitude = fundamentals(aggressors, folder, vdd)
+    amplitude = fundamentals(aggressors, ports, folder, vdd)
 
     # a full-swing square wave at 25 MHz counts at its whole capacitance
     square = 2 * vdd / math.pi

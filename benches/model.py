@@ -335,6 +335,9 @@ def filter_deck(resistors):
     return f"""* lf transimpedance and output noise, {VCO_CAP * 1e12:g} pF on out
 {includes()}
 iin 0 in dc 0 ac 1
+* the pump holds the filter's nodes in the loop; alone they float at dc, so a noiseless
+* 1 Tohm gives the operating point a path without touching the response above 1 kHz
+rdc in 0 1e12 noisy=0
 xlf in cap out 0 lf
 cvco out 0 {VCO_CAP}
 .option sparse

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from krespur import layout  # noqa: E402
 
-BLOCKS = ["pfd", "lf"]
+BLOCKS = ["pfd", "cp", "lf", "core"]
 
 
 def main():

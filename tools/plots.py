@@ -1,4 +1,4 @@
-"""PNG plots for the README: lock transient of a loop run, and the filter's response at tt."""
+"""PNG plots for the README: lock transient of a loop run, the filter's response at tt and the core's layout."""
 import argparse
 import sys
 from pathlib import Path
@@ -57,16 +57,51 @@ wrdata response.txt vdb(out) vdb(in)
     figure.savefig(out, dpi=90)
 
 
+# (layer, datatype): colour, drawn from the bottom up
+LAYERS = {
+    (1, 0): ("#2e7d32", "Activ"), (5, 0): ("#c62828", "GatPoly"), (8, 0): ("#1565c0", "Metal1"),
+    (10, 0): ("#6a1b9a", "Metal2"), (30, 0): ("#00838f", "Metal3"), (50, 0): ("#ef6c00", "Metal4"),
+    (67, 0): ("#5d4037", "Metal5"), (126, 0): ("#9e9e9e", "TopMetal1"),
+}
+
+
+def layout_plot(gds, out):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0]
+    figure, axis = plt.subplots(figsize=(6.5, 6.5))
+    for key, (colour, name) in LAYERS.items():
+        shapes = top.get_polygons(layer=key[0], datatype=key[1])
+        if shapes:
+            axis.add_collection(PolyCollection([shape.points for shape in shapes], facecolor=colour,
+                                               edgecolor="none", alpha=0.45, label=name))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axis.set_xlim(x0, x1)
+    axis.set_ylim(y0, y1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.legend(loc="center right", fontsize=7, framealpha=0.9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop-run", help="folder holding a loop bench's loop.txt")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--work", default="build/plots")
+    parser.add_argument("--layout", help="the core's GDS")
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
     notch_plot(args.work, Path(args.out) / "notch_tt.png")
     if args.loop_run:
         lock_plot(Path(args.loop_run), Path(args.out) / "lock_tt.png")
+    if args.layout:
+        layout_plot(Path(args.layout), Path(args.out) / "core_layout.png")
 
 
 if __name__ == "__main__":

@@ -136,3 +136,28 @@ priority beside it. The loop bench took 84 minutes at tt, 70 at ss_hot, 73 at
 ss_cold and 84 at ff_cold, model 10 to 13, tune 5 to 8 (6 at the crossed
 corner), pumpgain 5 to 6, cp with its 30 samples 2 to 6, pfdhold about 1, and
 replica, vtoi and notch with its 30 samples under 1 minute a corner.
+
+## Extracted core
+
+The loop was timed on the extracted core as soon as it existed, against the
+first loop's deck, over the same interval after the first fb edge (1.5 to
+1.8 us at tt in band 1, `python3 benches/loop.py --interval 1500 1800` on each
+tree's netlist with the loop bench's tt header). The core's netlist is Magic's
+extraction with its gate fingers folded back into the schematic's devices
+(tools/fold.py, design note "Core layout"), so the loop simulates the same PSP
+instances as on the schematic and the extraction adds its wiring capacitors
+(784 of them, 1.58 pF in all). The two decks ran side by side on a machine
+that also carried a `.ci/run` (a load of about 7).
+
+| Deck | Analysis time, 1.5 to 1.8 us | Time points | Analysis time to 1.8 us |
+|---|---|---|---|
+| first loop | 323.4 s | 40,998 | 1998 s |
+| extracted core, folded | 325.6 s | 42,118 | 2158 s |
+
+Over the interval the extracted core costs 1.01 of the first loop's deck, and
+about 1.08 of the schematic's (0.93 above). Its run stops at 3.6 us against the
+first loop's 4.6 us, so at the interval's rate a whole run costs
+(2158 + 1.8 us at 325.6 s / 0.3 us) / (1998 + 2.8 us at 323.4 s / 0.3 us)
+= 4112 / 5016 = 0.82 of the first loop's. Without the folding Magic's
+extraction holds 252 devices in the core in place of 163, with the pump's
+fingers each a PSP instance.
