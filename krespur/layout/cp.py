@@ -40,16 +40,16 @@ FINGERS = {"xpre_sink": 20}
 
 # rows from the bottom; a list is one common-centroid group with rail dummies at its ends
 ROWS = [
-    ("r", ["xrtop", "xrbot"]),
-    ("r", ["xrclamp_dn", "xrclamp_up", "xrz"]),
+    ("r", ["xrtop", "xrclamp_up"]),
+    ("r", ["xrbot", "xrz"]),
     ("n", ["xpre_n", "xdiv_sw", "xpre_sink_sw", ["xpre_sink", "xpre_da"], "xpre_db", "xpre_mirror",
            "xpre_da_off", "xpre_db_off"]),
-    ("p", ["xpre_p", "xpre_tail_on", "xpre_tail_off", "xpre_tail", ["xpre_a", "xpre_b"], "xpre_source",
-           "xpre_k", "xpre_k_off"]),
     ("n", ["xen_n", "xvbn_off", "xdischarge", "xncas", "xpcas_sink", "xclamp_up_sink", "xamp_ntail",
-           ["xamp_n1", "xamp_n2"], "xamp_fold1", "xamp_fold2", "xamp_load2"]),
-    ("p", ["xen_p", "xvbp_off", "xpcas", ["xbias", "xref", "xncas_feed", "xclamp_dn_feed", "xamp_ptail"],
-           ["xamp_p1", "xamp_p2"], "xamp_load1", "xamp_diode", "xamp_mirror"]),
+           ["xamp_n1", "xamp_n2"], "xamp_fold1", "xamp_fold2", "xamp_load2", "xrclamp_dn"]),
+    ("p", ["xen_p", "xvbp_off", "xpcas", ["xref", "xbias", "xncas_feed", "xclamp_dn_feed", "xamp_ptail"],
+           ["xamp_p1", "xamp_p2"], "xamp_load1", "xamp_diode", "xamp_mirror",
+           "xpre_p", "xpre_tail_on", "xpre_tail_off", "xpre_tail", ["xpre_a", "xpre_b"], "xpre_source",
+           "xpre_k", "xpre_k_off"]),
     ("n", ["xdn_sw", "xdn_clamp", "xref_sw", ["xref_src", "xdn_src", "xrep_dn_src", "xdn_dummy"],
            ["xref_cas", "xdn_cas", "xrep_dn_cas"], "xrep_dn_sw", "xdn_dummy_sw", "xdn_dummy_clamp"]),
     ("p", ["xup_sw", "xup_clamp", ["xup_src", "xrep_up_src", "xup_dummy"], ["xup_cas", "xrep_up_cas"],
@@ -112,24 +112,31 @@ def centroid_order(counts):
                 left[name] -= 1
     middle = (total - 1) / 2
 
+    # the first two devices of a group are the pair that must match
+    weight = {name: 10 if index < 2 else 1 for index, name in enumerate(names)}
+
     def cost(seq):
-        spread = sum((sum(i for i, n in enumerate(seq) if n == name) / counts[name] - middle) ** 2 for name in names)
+        spread = sum(weight[name] * (sum(i for i, n in enumerate(seq) if n == name) / counts[name] - middle) ** 2
+                     for name in names)
         runs = sum(1 for a, b, c in zip(seq, seq[1:], seq[2:]) if a == b == c)
         return spread * 100 + runs
 
+    def swapped(seq, *pairs):
+        trial = list(seq)
+        for i, j in pairs:
+            trial[i], trial[j] = trial[j], trial[i]
+        return trial
+
+    # single swaps, then pairs of swaps where no single one helps
+    pairs = [(i, j) for i in range(total) for j in range(i + 1, total)]
     best = cost(sequence)
-    improved = True
-    while improved:
-        improved = False
-        for i in range(total):
-            for j in range(i + 1, total):
-                if sequence[i] == sequence[j]:
-                    continue
-                trial = list(sequence)
-                trial[i], trial[j] = trial[j], trial[i]
-                value = cost(trial)
-                if value < best - 1e-9:
-                    sequence, best, improved = trial, value, True
+    while True:
+        trial = min((swapped(sequence, pair) for pair in pairs), key=cost, default=sequence)
+        if cost(trial) >= best - 1e-9:
+            trial = min((swapped(sequence, a, b) for a in pairs for b in pairs if a < b), key=cost, default=sequence)
+        if cost(trial) >= best - 1e-9:
+            break
+        sequence, best = trial, cost(trial)
     return sequence
 
 
@@ -322,7 +329,19 @@ def draw(devices):
                 if x1 - x0 < 0.5:
                     x0, x1 = snap((x0 + x1) / 2 - 0.25), snap((x0 + x1) / 2 + 0.25)
                 intervals[net] = (x0, x1)
-            placed, count = pack(intervals)
+            quiet = {net: span for net, span in intervals.items() if net in QUIET}
+            if quiet and any(net in NOISY for net in intervals):
+                # quiet tracks go over the rail, under a vss track that runs from the strap past their ends
+                placed, count = pack(quiet)
+                others = {net: span for net, span in intervals.items() if net not in quiet and net != "vss"}
+                shield_end = max([x1 for _, x1 in quiet.values()] + [intervals.get("vss", (0, 0))[1]])
+                intervals["vss"] = (sum(VSS_STRAP) / 2, shield_end)
+                placed["vss"] = count
+                rest, more = pack(others)
+                placed.update({net: count + 1 + k for net, k in rest.items()})
+                count += 1 + more
+            else:
+                placed, count = pack(intervals)
             ys = {net: snap(base + FIRST_TRACK + TRACK * k) for net, k in placed.items()}
             top = max(base + row.active_top + (WELL_MARGIN if row.kind == "p" else 0.0),
                       base + FIRST_TRACK + TRACK * (count - 1) + 0.3)
@@ -431,7 +450,8 @@ def draw(devices):
 
     # supply straps
     for (x0, x1), net in ((VSS_STRAP, "vss"), (VDD_STRAP, "vdd")):
-        rect(cell, METAL[2], x0, bases[0], x1, bases[-1] + RAIL[1])
+        ys = [y for row_tracks in tracks for other, (y, _) in row_tracks.items() if other == net]
+        rect(cell, METAL[2], x0, bases[0], x1, max(ys + [bases[-1] + RAIL[1]]) + 0.2)
         for row, base in zip(rows, bases):
             if row.rail == net:
                 devices.via(cell, (x0 + x1) / 2, base + sum(RAIL) / 2, 1, 2, 2, 3)
