@@ -38,7 +38,9 @@ CLEARANCE = 3.0
 # finger width equal to the 2 um diode xpre_da, whose threshold the sink copies
 FINGERS = {"xpre_sink": 20}
 
-# rows from the bottom; a list is one common-centroid group with rail dummies at its ends
+# rows from the bottom; a list is one common-centroid group with rail dummies at its ends.
+# the switches stand at the left end of their rows and the cascodes at the right, so that
+# out leaves its rows clear of the switch controls and the switched sources
 ROWS = [
     ("r", ["xrtop", "xrclamp_up"]),
     ("r", ["xrbot", "xrz"]),
@@ -50,10 +52,10 @@ ROWS = [
            ["xamp_p1", "xamp_p2"], "xamp_load1", "xamp_diode", "xamp_mirror",
            "xpre_p", "xpre_tail_on", "xpre_tail_off", "xpre_tail", ["xpre_a", "xpre_b"], "xpre_source",
            "xpre_k", "xpre_k_off"]),
-    ("n", ["xdn_sw", "xdn_clamp", "xref_sw", ["xref_src", "xdn_src", "xrep_dn_src", "xdn_dummy"],
-           ["xref_cas", "xdn_cas", "xrep_dn_cas"], "xrep_dn_sw", "xdn_dummy_sw", "xdn_dummy_clamp"]),
-    ("p", ["xup_sw", "xup_clamp", ["xup_src", "xrep_up_src", "xup_dummy"], ["xup_cas", "xrep_up_cas"],
-           "xrep_up_sw", "xup_dummy_sw", "xup_dummy_clamp"]),
+    ("n", ["xdn_sw", "xdn_clamp", "xdn_dummy_sw", "xdn_dummy_clamp", "xref_sw", "xrep_dn_sw",
+           ["xref_src", "xdn_src", "xrep_dn_src", "xdn_dummy"], ["xref_cas", "xdn_cas", "xrep_dn_cas"]]),
+    ("p", ["xup_sw", "xup_clamp", "xup_dummy_sw", "xup_dummy_clamp", "xrep_up_sw",
+           ["xup_src", "xrep_up_src", "xup_dummy"], ["xup_cas", "xrep_up_cas"]]),
 ]
 
 # capacitor columns right of the rows, each from the bottom: (name, row its foot is level with)
@@ -351,25 +353,32 @@ def draw(devices):
             base = snap(top + ROW_GAP + (WELL_MARGIN if index + 1 < len(rows) and rows[index + 1].kind == "p" else 0))
         return spines, tracks, bases, extra
 
-    # caps stand on rows; a second pass follows the rows' final heights
+    # caps stack in their columns, each wired to the first row whose tracks lie along its strips;
+    # a second pass follows the rows' final heights
     def cap_rows_for(bases):
-        chosen = {}
+        chosen, feet = {}, {}
         for column in CAPS:
-            floor = None
+            foot = None
             for name, index in column:
                 if index is None:
-                    index = next(i for i, b in enumerate(bases) if b >= floor)
-                chosen[name] = index
-                floor = bases[index] + elements[name]["w"] + 3.0
-        return chosen
+                    index = next(i for i, b in enumerate(bases) if b + FIRST_TRACK >= foot + 0.5)
+                else:
+                    foot = bases[index]
+                chosen[name], feet[name] = index, foot
+                foot = snap(foot + elements[name]["w"] + 3.0)
+        return chosen, feet
 
-    cap_rows = cap_rows_for(place_rows({})[2])
+    cap_rows, cap_y = cap_rows_for(place_rows({})[2])
     for _ in range(4):
         spines, tracks, bases, extra = place_rows(cap_rows)
-        again = cap_rows_for(bases)
+        again, cap_y = cap_rows_for(bases)
         if again == cap_rows:
             break
         cap_rows = again
+    for name, index in cap_rows.items():
+        nets = elements[name]["nets"].values()
+        if any(tracks[index][net][0] > cap_y[name] + elements[name]["w"] - 0.6 for net in nets):
+            raise ValueError(f"{name} is too short for the tracks of row {index}")
 
     cell = gdstk.Cell("cp")
 
@@ -414,9 +423,9 @@ def draw(devices):
                 devices.via(cell, sum(strap) / 2, y, 2, 3)
 
     # edges
-    bottom_edge = snap(min(bases[0] - 0.6, min(bases[i] for i in cap_rows.values()) - 1.0))
+    bottom_edge = snap(min(bases[0] - 0.6, min(cap_y.values()) - 1.0))
     top_edge = snap(max(max(b + r.height for b, r in zip(bases, rows)) + 0.6,
-                        max(bases[i] + elements[n]["w"] + 1.0 for n, i in cap_rows.items())))
+                        max(cap_y[name] + elements[name]["w"] + 1.0 for name in cap_rows)))
 
     # spines, the ports' ones to their edge
     for net, x in spines.items():
@@ -439,7 +448,7 @@ def draw(devices):
     for name, index in cap_rows.items():
         element = elements[name]
         size = element["w"]
-        x, y = cap_x[name], bases[index]
+        x, y = cap_x[name], cap_y[name]
         place(cell, cap_cells[name], x, y)
         top_strip, bottom_strip = strips(name)
         rect(cell, METAL[5], bottom_strip - 1.2, y - 0.6, x, y + size + 0.6)
