@@ -10,7 +10,7 @@ xpre_n presetb preset vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xpre_p presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias from ibias
-* icp is set here, by the 6:4 finger ratio of xref to xbias (30 uA from 20 uA)
+* icp is set here, by the 3:2 finger ratio of xref to xbias (30 uA from 20 uA)
 xbias ibias ibias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; 20 uA diode, gm/ID 12
 xref vbn ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=50.04u pd=50.04u  ; 30 uA into the down reference
 xncas_feed vbncas ibias vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 10 uA

@@ -436,7 +436,7 @@ def draw(devices):
             ys.append(top_edge)
         if net in BOTTOM_PORTS:
             ys.append(bottom_edge)
-        rect(cell, METAL[4], x - 0.1, min(ys) - 0.1, x + 0.1, max(ys) + 0.1)
+        rect(cell, METAL[4], x - 0.1, max(min(ys) - 0.1, bottom_edge), x + 0.1, min(max(ys) + 0.1, top_edge))
         if net in TOP_PORTS:
             pin(cell, net, 4, x - 0.1, top_edge - 0.5, x + 0.1, top_edge)
         if net in BOTTOM_PORTS:
