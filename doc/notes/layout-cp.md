@@ -42,7 +42,8 @@ with xcclamp_dn above it. The bottom plate of each is extended on Metal5 into
 a strip along its left side, and the top plate on TopMetal1 into a strip
 further left. Each strip drops through a via stack to the Metal3 track of its
 net in the row beside it. The Metal3 tracks to the right-hand column pass
-under xcvbp, whose bottom plate is on vdd.
+under or between the capacitors of the left-hand column, whose bottom plates
+are both on vdd.
 
 ## Ports
 
@@ -60,8 +61,9 @@ under xcvbp, whose bottom plate is on vdd.
 | vss | Metal1 | left and right | rail of row 0, y = 0 to 1.2 |
 | vdd | Metal1 | left and right | rail of row 4, y = 35.7 to 36.9 |
 
-The top pins are 0.2 um wide and 0.5 um long at y = 80.8 to 81.3, the bottom
-pins at y = -1.1 to -0.6. Every other rail also reaches both edges on Metal1.
+The cell spans x = 0 to 202.45 um and y = -1.0 to 81.4 um. The top pins are
+0.2 um wide and 0.5 um long at y = 80.9 to 81.4, the bottom pins at y = -1.0
+to -0.5. Every other rail also reaches both edges on Metal1.
 
 ## Matching
 
@@ -108,12 +110,12 @@ x = 68.1 um with no switch-side track crossing under it. In rows 5 and 6 out
 runs on the lowest track, over the Metal1 rail, and a vss track runs directly
 above it from the strap to past its end. The spines of out and hold are kept
 at least 3 um from the spines of the switch controls and switched sources.
-hold stays in rows 2 to 4, which hold none of those nets.
+hold stays in rows 2 to 4, which carry none of those nets.
 
 In the extracted netlist out has no coupling capacitor to up, upb, dn, dnb,
 sup, sud, sdn or sdd, and hold has 1.3 aF to sdd and none to the others.
-Before the switches were moved to the row ends, out carried 0.47 fF to these
-nets, mostly where its spine crossed the tracks of dnb, sdd and up.
+With the switches of each path at both ends of its row, as first drawn, out
+carried 0.47 fF to these nets, the most to dnb (0.11 fF) and sdd (0.11 fF).
 
 ## Schematic changes
 
@@ -156,9 +158,10 @@ fingers.
 `signoff extract signoff/cp.toml cp` gives 158 transistors (the schematic's
 140 fingers and the 18 dummy fingers), four cap_cmim, five rppd with five ties
 for their bodies, and 517 coupling capacitors with 930 fF of wiring in all.
-Magic puts the whole diffusion area of a rail on one device, which is a dummy
-in most rows, so the other devices on that rail carry as = 0 on their rail
-side.
+Magic gives one dummy finger of each supply the source area of the whole
+supply net (1268 um2 on vss, 562 um2 on vdd) and the other dummies none. Every
+other device keeps its own junctions, and a dummy has all its terminals on one
+net, so this moves no current.
 
 | Net | Wiring (fF) |
 |---|---|
@@ -167,7 +170,7 @@ side.
 | rep | 77.3 |
 | vclamp_dn | 56.3 |
 | vbncas | 51.6 |
-| hold | 51.5 |
+| hold | 51.4 |
 | vclamp_up | 49.2 |
 | vbpcas | 38.9 |
 | sup | 29.4 |
@@ -180,15 +183,34 @@ The estimated loads that the schematic held were 3 to 5 fF.
 ## Sign-off
 
 signoff/cp.toml holds the four locked corners and one row, pump_q0, on the
-project's pumpgain bench (benches/pumpgain.sp, unchanged). The bench also
-instantiates pfd and lf, which the configuration lists with `layout = ""` so
-that they are simulated from their schematics.
+project's pumpgain bench (benches/pumpgain.sp, unchanged), with the limit and
+corners of the same row in signoff/krespur.toml. The bench also instantiates
+pfd and lf, which the configuration lists with `layout = ""` so that they are
+simulated from their schematics. signoff then simulates the extracted cp with
+the schematics of pfd and lf, reports the row as met on the schematic and fails
+it, because pfd and lf have no layout in this configuration. DRC, LVS and pex
+pass, and the verdict of `signoff run signoff/cp.toml` is SIGNOFF FAIL for that
+reason alone.
 
-RESULTS
+| Corner | pumpgain_q0_abs_fc | pumpgain_slope_error_pct | pumpgain_flat_steps |
+|---|---|---|---|
+| ss_cold | 6.49 fC | 14.0 | 0 |
+| ff_cold | 1.82 fC | 11.5 | 0 |
+| ss_hot | 0.043 fC | 18.1 | 0 |
+
+These figures come from `signoff run signoff/cp.toml` on commit 17e1703
+(extracted cp, schematic pfd and lf). The limit of pump_q0 is 10 fC. The slope
+error and the flat steps are printed by the same runs and belong to the rows
+pump_gain_slope and pump_dead_zone of signoff/krespur.toml, which judge them at
+ss_cold and ff_cold only (at most 15% and 0).
 
 ## Not run
 
 The loop bench, mismatch samples, antenna and density rules and a LEF were not
-run. The rows of the cp bench (benches/cp.sp) cannot be judged on this layout,
-because the bench reads operating points through device probes
-(@n.xcp.xcore.xup_src...) that the extracted netlist does not have.
+run, nor was the pumpgain bench on the schematic of cp alone. The rows of the
+cp bench (benches/cp.sp) cannot be judged on this layout, because the bench
+reads operating points through device probes (@n.xcp.xcore.xup_src...) that
+the extracted netlist does not have. A trial of its cp_systematic row in this
+configuration (`signoff run signoff/cp.toml --only spec`, with the layout of
+commit 1196bcd) lost every run to those probes, after printing a mismatch of
+0.035% at tt.
