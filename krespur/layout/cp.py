@@ -58,7 +58,7 @@ ROWS = [
            ["xup_src", "xrep_up_src", "xup_dummy"], ["xup_cas", "xrep_up_cas"]]),
 ]
 
-# capacitor columns right of the rows, each from the bottom: (name, row its foot is level with)
+# capacitor columns right of the rows, from the bottom, the first cap of each on the given row
 CAPS = [[("xcvbp", 0), ("xcclamp_up", None)], [("xcc", 0), ("xcclamp_dn", None)]]
 
 
@@ -174,7 +174,7 @@ class Row:
 
     def layout(self, x_start):
         """Places columns in local coordinates: shapes to draw and terminals (net, x, y)."""
-        self.shapes, self.terminals, self.taps = [], [], []
+        self.shapes, self.terminals = [], []
         cursor = x_start
         top = 0.0
         for column in self.columns:
@@ -227,7 +227,7 @@ class Row:
             self.shapes.append(("via", gate_slot, CONTACT, 0, 2))
             self.terminals.append((nets["g"], gate_slot, CONTACT))
 
-        # source left, drain right; a rail strip runs down to the rail on Metal1
+        # source on the left strip, drain on the right
         for local, net in ((left, nets["s"]), (right, nets["d"])):
             x = snap(origin + local)
             if net == self.rail:
@@ -353,7 +353,7 @@ def draw(devices):
             base = snap(top + ROW_GAP + (WELL_MARGIN if index + 1 < len(rows) and rows[index + 1].kind == "p" else 0))
         return spines, tracks, bases, extra
 
-    # caps stack in their columns, each wired to the first row whose tracks lie along its strips;
+    # caps stack in their columns, each wired to the first row whose tracks lie along its strips.
     # a second pass follows the rows' final heights
     def cap_rows_for(bases):
         chosen, feet = {}, {}
