@@ -1,9 +1,8 @@
 PYTHON ?= python3
-SIGNOFF_CONFIG := signoff/krespur.toml
-DRAWN_CONFIGS := signoff/pfd.toml signoff/cp.toml signoff/lf.toml signoff/core.toml
+CONFIGS := pfd cp lf core krespur
 DRAWN := pfd cp lf core
 
-.PHONY: all tables divider layout folded unit test relock plots clean
+.PHONY: all tables divider layout folded unit test relock plots clean $(addprefix signoff-,$(CONFIGS))
 
 all: tables divider
 
@@ -32,10 +31,12 @@ build/divider/divider.so: rtl/divider.sv tools/build_divider.sh
 unit: divider
 	$(PYTHON) -m pytest -q tests
 
-# each drawn block alone first, then the whole design
+# every drawn block alone and the whole design side by side; the whole design ends last
 test: all unit folded
-	for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%:
+	signoff run signoff/$*.toml
 
 relock: divider
 	$(PYTHON) benches/relock.py --out doc/relock.md --work build/relock

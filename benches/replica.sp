@@ -20,7 +20,7 @@ rdnb dnb_s dnb 100
 rout out held 50
 vout held 0 dc 0.525
 
-* closed-loop copy; it also makes signoff supply cells/cp.spice, where cp_core is defined
+* closed-loop copy, the pump as drawn
 xclosed up upb dn dnb out_closed hold_closed ibias_closed en preset vdd 0 cp
 iref_closed ibias_closed 0 dc 20u
 rout_closed out_closed held 50

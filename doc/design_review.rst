@@ -65,7 +65,7 @@ the first loop.
      - 100 aF from a 25 MHz net into vctrl or a notch midpoint alone gives -57 dBc, and the notch does not act on it.
      - high
      - At most 100 aF in all into those three nodes, the twin-T and vctrl shielded.
-     - Pending: the drawn core is not built yet.
+     - The row core_coupling in the core's own configuration (benches/coupling.py on the core's extraction, at every corner), and the planted layout fault refb_beside_vctrl, which routes refb beside vctrl and must fail that row (design note "Core layout").
    * - R11
      - A plain counter misses 1.0 ns at the slow corner.
      - high
@@ -75,7 +75,7 @@ the first loop.
      - Coupling between separately extracted pfd, cp and lf is in no netlist, so 0.5 fF from refb to vctrl passes the spur row on a failing core.
      - high
      - The drawn core is placed and routed as one cell with its ref_in, refb, fb and vctrl routes, and is extracted whole with coupling capacitance.
-     - Pending: the drawn core is not built yet. The rule stands in the pending list (core_coupling) until the core is drawn.
+     - The core is drawn as one cell (krespur/layout/core.py) and extracted whole; the loop bench simulates its folded extraction, and the row core_coupling reads its wiring capacitors (design note "Core layout").
    * - C2
      - With the ring current falling with frequency, jitter at N = 24 rises to 8.1 ps at tt against 8 ps.
      - high
@@ -132,7 +132,7 @@ those readings.
      - Magic extracts every gate finger as a device, so the drawn pump would take the loop to about 313 instances and past CI's limit.
      - high
      - Devices drawn with as few fingers as the finger-width limit allows, the extracted core's loop timed against the first loop's deck, and a folded project netlist where that is not enough.
-     - Pending: the core is not drawn yet.
+     - Every device is drawn with fingers of at most 10 um (design note "Charge pump layout"), and the benches simulate Magic's extraction with the fingers folded back (tools/fold.py). Over 1.5 to 1.8 us the folded core's loop costs 1.01 of the first loop's deck, about 0.82 for a whole run (note "Loop bench over its time limit").
    * - L8
      - Resistor noise taken at 300 K for every corner understates ss_hot by 1.15 times.
      - medium
@@ -147,7 +147,7 @@ those readings.
      - A coupling row that sums only ref_in, refb and fb misses the PFD's own 25 MHz nets, which lie nearest the filter.
      - medium
      - Coupling into vctrl and the notch's two midpoints is summed from every core net with a 25 MHz fundamental, weighted by it.
-     - Pending: the core is not drawn yet.
+     - The row core_coupling weights every net's coupling into vctrl, xlf_mr and xlf_mc by its 25 MHz amplitude from a transient of the core (benches/coupling.py).
    * - L11
      - The sampling delay's test window of 7 +- 1 deg cannot pass at the loop's own crossover.
      - medium

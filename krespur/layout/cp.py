@@ -7,7 +7,7 @@ import gdstk
 
 from krespur.layout import GATPOLY, METAL, NWELL, pin, place, rect
 
-SCHEMATIC = Path(__file__).resolve().parents[2] / "cells/cp.spice"
+SCHEMATIC = Path(__file__).resolve().parents[2] / "cells/cp_core.spice"
 
 MAX_FINGER = 10.0
 PITCH = 0.55          # Metal2 slots

@@ -82,16 +82,18 @@ stopped for 1 us, against 4 us. It has not been run on the present circuit.
 
 ## Layout
 
-pfd and lf are drawn (krespur/layout/, design notes "PFD layout" and "Loop
-filter layout"); cp and the core cell that joins the three are not drawn yet,
-so the loop and the pump's rows above run on the schematic. Each drawn block
-passes DRC and LVS in its own configuration, with one row on its extraction
-(`signoff run` of each, on this machine, before landing):
+The core (pfd, cp and lf with the routes between them) is drawn with gdstk on
+the PDK's PCells (krespur/layout/, design notes "PFD layout", "Charge pump
+layout", "Loop filter layout" and "Core layout"). Each drawn cell passes DRC
+and LVS in its own configuration with one row on its extraction, and the main
+configuration simulates every drawn cell from Magic's extraction with its gate
+fingers folded back into the schematic's devices (tools/fold.py, `make
+folded`). The VCO and prescaler are not drawn, so every row whose bench runs
+them is judged on its item ROW/schematic and listed in signoff/pending.
 
-| Block | Size | Extracted devices | Row | Figure |
-|---|---|---|---|---|
-| pfd | 77.9 x 18.8 um | 78 transistors | node x of the down flip-flop, rise over 3 us of fb high (at most 50 mV) | 5.3 to 7.7 mV over the four corners |
-| lf | 345.6 x 262.3 um | 27, two of them dummy resistors | twin-T null at tt (24 to 26 MHz) | 24.86 MHz |
+LAYOUT_TABLE
+
+![Core layout](doc/plots/core_layout.png)
 
 ## Blocks
 
@@ -120,9 +122,12 @@ make test
 ```
 
 `make` regenerates the sizing tables and builds the divider's co-simulation
-library. `make layout` draws the drawn blocks into build/layout/ with gdstk on
-the PDK's PCells (through the klayout Python module). `make test` runs the unit
-tests, draws the layout, runs `signoff run` on each drawn block's own
-configuration (signoff/pfd.toml and signoff/lf.toml: DRC, LVS, extraction and
-one row on the block alone) and then on signoff/krespur.toml. `make relock` runs the relock transients at tt, which are
+library. `make layout` draws pfd, cp, lf and the core into build/layout/ with
+gdstk on the PDK's PCells (through the klayout Python module), and `make
+folded` extracts each with `signoff extract` and folds its gate fingers.
+`make test` runs the unit tests, draws, extracts and folds, and then runs
+`signoff run` on each drawn block's own configuration (signoff/pfd.toml,
+signoff/cp.toml, signoff/lf.toml and signoff/core.toml: DRC, LVS, extraction
+and one row on the block, with the core's planted layout fault) side by side
+with signoff/krespur.toml, whose verdict comes last. `make relock` runs the relock transients at tt, which are
 too long for CI, and writes its results to the page "Relock at tt" in doc/.

@@ -79,7 +79,7 @@ of the others as well.
 | up mirror (vbp) | 7 + 7 + 7 of 10 um | R A D D R A A D R D R A A R D D R A A R D |
 | up cascodes | 2 + 2 of 10 um | A R R A |
 | down mirror (vbn) | 4 + 4 + 4 + 4 of 9 um | F A R D D R A F F A R D D R A F |
-| down cascodes | 3 + 3 + 3 of 8 um | A F R R A F F R A |
+| down cascodes | 4 + 4 + 4 of 10 um | F A R R A F F A R R A F |
 | ibias mirror | 2 + 3 + 2 + 1 + 1 of 8 um | B F C N T F F C B |
 | amplifier PMOS pair | 2 + 2 of 10 um | 1 2 2 1 |
 | amplifier NMOS pair | 1 + 1 of 10 um | 1 2 |
@@ -133,7 +133,7 @@ pmos_maxW), with the fewest fingers that the limit allows:
 | xncas_feed | 8 um | 2 | 1 |
 | xpcas_sink | 12 um | 1 | 2 |
 | xref_src, xdn_src, xrep_dn_src, xdn_dummy | 36 um | 3 | 4 |
-| xref_cas, xdn_cas, xrep_dn_cas | 24 um | 1 | 3 |
+| xref_cas, xdn_cas, xrep_dn_cas | 24 um, now 40 um | 1 | 4 |
 | xclamp_up_sink | 24 um | 2 | 3 |
 | xclamp_dn_feed | 16 um | 4 | 2 |
 | xup_sw, xup_dummy_sw, xrep_up_sw | 10 um | 2 | 1 |
@@ -155,9 +155,9 @@ fingers.
 
 ## Extraction
 
-`signoff extract signoff/cp.toml cp` gives 158 transistors (the schematic's
-140 fingers and the 18 dummy fingers), four cap_cmim, five rppd with five ties
-for their bodies, and 517 coupling capacitors with 930 fF of wiring in all.
+`signoff extract signoff/cp.toml cp` gives 161 transistors (the schematic's
+143 fingers and the 18 dummy fingers), four cap_cmim, five rppd with five ties
+for their bodies, and 516 coupling capacitors with 953 fF of wiring in all.
 Magic gives one dummy finger of each supply the source area of the whole
 supply net (1268 um2 on vss, 562 um2 on vdd) and the other dummies none. Every
 other device keeps its own junctions, and a dummy has all its terminals on one
