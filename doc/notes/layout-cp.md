@@ -204,6 +204,23 @@ error and the flat steps are printed by the same runs and belong to the rows
 pump_gain_slope and pump_dead_zone of signoff/krespur.toml, which judge them at
 ss_cold and ff_cold only (at most 15% and 0).
 
+A second run listed pfd and lf with their own drawn layouts, that is
+signoff/cp.toml without its two `layout = ""` lines, run from a copy outside
+the project into build/signoff/cp_all on the same layout of cp. DRC, LVS and
+pex passed for all three cells, and the bench ran on the three extracted
+netlists.
+
+| Corner | pumpgain_q0_abs_fc | pumpgain_slope_error_pct | pumpgain_flat_steps |
+|---|---|---|---|
+| ss_cold | 7.44 fC | 17.5 | 0 |
+| ff_cold | 2.06 fC | 7.3 | 0 |
+| ss_hot | no value | no value | no value |
+
+At ss_hot ngspice was stopped (exit code -15) before the bench printed, and
+signoff noted that an operating point of the bench converged only through the
+transient fallback. With the extracted detector and filter, the slope error at
+ss_cold is above the 15% of pump_gain_slope.
+
 ## Not run
 
 The loop bench, mismatch samples, antenna and density rules and a LEF were not
