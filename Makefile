@@ -43,7 +43,8 @@ relock: divider
 
 # LOOP_RUN names a loop bench's run folder, e.g. build/signoff/krespur/spec/loop/tt/loop
 plots:
-	$(PYTHON) tools/plots.py --out doc/plots --work build/plots $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
+	$(PYTHON) tools/plots.py --out doc/plots --work build/plots $(if $(LOOP_RUN),--loop-run $(LOOP_RUN)) \
+	  $(if $(wildcard build/layout/core.gds),--layout build/layout/core.gds)
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (the core is not drawn yet), from the `.ci/run` of
+Figures from the schematic (before the core was drawn), from the `.ci/run` of
 commit 748ee05 ("Pending follows the runs of the new filter", `signoff run`,
 four corners, 30 fixed-seed samples a corner for the pump mismatch and the
 twin-T). The tt column is its tt run, the last column the worst of its four
@@ -91,9 +91,26 @@ fingers folded back into the schematic's devices (tools/fold.py, `make
 folded`). The VCO and prescaler are not drawn, so every row whose bench runs
 them is judged on its item ROW/schematic and listed in signoff/pending.
 
-LAYOUT_TABLE
+| Cell | Size | Devices, Magic / folded | Own row | Figure | Run |
+|---|---|---|---|---|---|
+| pfd | 77.9 x 18.8 um | 78 / 78 | pfd_hold, at most 50 mV | 5.3 to 7.7 mV | `signoff run signoff/pfd.toml`, extracted |
+| cp | 202.5 x 82.4 um | 170 / 75 | pump_q0, at most 10 fC | 7.21 fC (ss_cold) | `signoff run signoff/cp.toml`, extracted pfd, cp and lf |
+| lf | 345.6 x 262.3 um | 27 / 10 | notch_null, 24 to 26 MHz | 24.86 MHz | `signoff run signoff/lf.toml`, extracted |
+| core | 399.4 x 392.5 um | 275 / 163 | core_coupling, at most 100 aF | 0.011 aF (ss_hot) | `signoff run signoff/core.toml`, extracted |
+
+The layout fault refb_beside_vctrl (refb run beside vctrl) raises
+core_coupling to 1473 aF and is caught. The figures are from the runs named,
+on this machine, of the commit that lands the core; Magic's counts include the
+dummies, resistors and capacitor units. With the core extracted, the pump's
+slope error at ss_cold rose from 9.1% to 16.2% against 15% (listed in
+signoff/pending), and the narrow cascode fingers that first cost the pump its
+source margin were widened (design note "Pump source margin lost to narrow
+cascode fingers").
 
 ![Core layout](doc/plots/core_layout.png)
+
+The core as drawn by `make layout` (lf at the bottom left, cp above it, pfd at
+the top), plotted by tools/plots.py (`make plots`) from build/layout/core.gds.
 
 ## Blocks
 

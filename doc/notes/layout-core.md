@@ -4,7 +4,7 @@ The core is drawn by krespur/layout/core.py, which places the cells drawn by
 the pfd, cp and lf modules and routes between them (`make layout` writes
 build/layout/core.gds). lf lies at the bottom left, cp above the right part of
 lf, and pfd above cp, mirrored so that its outputs face the pump. The core is
-CORE_SIZE.
+399.4 x 392.5 um (156,737 um2).
 
 | Route | Layers | Path |
 |---|---|---|
@@ -47,7 +47,16 @@ ports, so that every net keeps the flat name that Magic's extraction gives it
 dropped, as LVS drops them. signoff matches each folded netlist against the
 schematic and compares its wiring capacitance with Magic's.
 
-DEVICE_COUNTS
+| Cell | Magic's devices | Shorted dummies | Folded devices | Wiring capacitors | Wiring |
+|---|---|---|---|---|---|
+| pfd | 78 | 0 | 78 | 227 | 190.4 fF |
+| cp | 170 | 18 | 75 | 516 | 953.3 fF |
+| lf | 27 | 2 | 10 | 41 | 415.4 fF |
+| core | 275 | 20 | 163 | 783 | 1606.3 fF |
+
+(`make folded` of the commit that sets the pump's cascodes to 40 um; Magic's
+counts include the resistors and capacitors, and the 16 units of the main
+capacitor fold into one device with m = 16.)
 
 ## Coupling into vctrl and the twin-T
 
@@ -60,8 +69,15 @@ are left out, because their wiring is part of the filter, which the loop and
 notch benches simulate with it. The limit of 100 aF is the design review's
 (R10).
 
-COUPLING_FIGURES
+In `signoff run signoff/core.toml` (extracted core) the row reads 0.004 to
+0.011 aF over the four corners. Magic finds no capacitance between any net of
+pfd or cp and vctrl, xlf_mr or xlf_mc; what the row sums comes from the
+resistor bodies of the twin-T, whose 25 MHz amplitude is under 2 mV. The
+filter's own wiring is large by comparison (cp_out to xlf_mc 2.4 fF, to
+xlf_mr 1.7 fF), and it is simulated as part of the filter.
 
 The planted fault tests/faults/refb_beside_vctrl.patch routes refb, a 25 MHz
 square wave from the PFD, down the left side to the bottom edge and 40 um up
-beside vctrl. FAULT_FIGURE
+beside vctrl. signoff applies it to a copy, redraws and refolds the core (`make
+folded`) and runs the row alone, which then reads 1473 aF at every corner
+(`signoff run signoff/core.toml`, faults).

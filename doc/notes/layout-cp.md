@@ -183,51 +183,34 @@ The estimated loads that the schematic held were 3 to 5 fF.
 ## Sign-off
 
 signoff/cp.toml holds the four locked corners and one row, pump_q0, on the
-project's pumpgain bench (benches/pumpgain.sp, unchanged), with the limit and
-corners of the same row in signoff/krespur.toml. The bench also instantiates
-pfd and lf, which the configuration lists with `layout = ""` so that they are
-simulated from their schematics. signoff then simulates the extracted cp with
-the schematics of pfd and lf, reports the row as met on the schematic and fails
-it, because pfd and lf have no layout in this configuration. DRC, LVS and pex
-pass, and the verdict of `signoff run signoff/cp.toml` is SIGNOFF FAIL for that
-reason alone.
+project's pumpgain bench (benches/pumpgain.sp), with the limit and corners of
+the same row in signoff/krespur.toml. The bench also instantiates pfd and lf,
+which the configuration lists with their own layouts, so the row runs on all
+three extractions (a cell listed with `layout = ""` makes signoff fail the
+row). cp_core, the pump with its replica amplifier opened, has no layout of
+its own and only supplies cp's schematic.
 
 | Corner | pumpgain_q0_abs_fc | pumpgain_slope_error_pct | pumpgain_flat_steps |
 |---|---|---|---|
-| ss_cold | 6.49 fC | 14.0 | 0 |
-| ff_cold | 1.82 fC | 11.5 | 0 |
-| ss_hot | 0.043 fC | 18.1 | 0 |
+| ss_cold | 7.21 fC | 16.2 | 0 |
+| ff_cold | 1.84 fC | 12.9 | 0 |
+| ss_hot | 0.040 fC | 20.5 | 0 |
 
-These figures come from `signoff run signoff/cp.toml` on commit 17e1703
-(extracted cp, schematic pfd and lf). The limit of pump_q0 is 10 fC. The slope
-error and the flat steps are printed by the same runs and belong to the rows
-pump_gain_slope and pump_dead_zone of signoff/krespur.toml, which judge them at
-ss_cold and ff_cold only (at most 15% and 0).
+These figures come from `signoff run signoff/cp.toml` with the 40 um down
+cascodes (note "Pump source margin lost to narrow cascode fingers"), extracted
+pfd, cp and lf, and its verdict was SIGNOFF PASS. The slope error and the flat
+steps belong to the rows pump_gain_slope and pump_dead_zone of
+signoff/krespur.toml (at most 15% and 0, at ss_cold and ff_cold). The slope
+error at ss_cold is over its limit there and is listed in signoff/pending. The
+first drawing, with the 24 um cascodes, gave 6.49 fC and 14.0% at ss_cold with
+pfd and lf from their schematics, and 7.44 fC and 17.5% with them extracted.
 
-A second run listed pfd and lf with their own drawn layouts, that is
-signoff/cp.toml without its two `layout = ""` lines, run from a copy outside
-the project into build/signoff/cp_all on the same layout of cp. DRC, LVS and
-pex passed for all three cells, and the bench ran on the three extracted
-netlists.
-
-| Corner | pumpgain_q0_abs_fc | pumpgain_slope_error_pct | pumpgain_flat_steps |
-|---|---|---|---|
-| ss_cold | 7.44 fC | 17.5 | 0 |
-| ff_cold | 2.06 fC | 7.3 | 0 |
-| ss_hot | no value | no value | no value |
-
-At ss_hot ngspice was stopped (exit code -15) before the bench printed, and
-signoff noted that an operating point of the bench converged only through the
-transient fallback. With the extracted detector and filter, the slope error at
-ss_cold is above the 15% of pump_gain_slope.
+The rows of the cp bench (benches/cp.sp) read operating points through device
+probes (@n.xcp.xcore.xup_src...), which Magic's renumbered extraction does not
+have. signoff/krespur.toml therefore simulates the pump from its folded
+extraction (design note "Core layout"), which keeps the schematic's instance
+names.
 
 ## Not run
 
-The loop bench, mismatch samples, antenna and density rules and a LEF were not
-run, nor was the pumpgain bench on the schematic of cp alone. The rows of the
-cp bench (benches/cp.sp) cannot be judged on this layout, because the bench
-reads operating points through device probes (@n.xcp.xcore.xup_src...) that
-the extracted netlist does not have. A trial of its cp_systematic row in this
-configuration (`signoff run signoff/cp.toml --only spec`, with the layout of
-commit 1196bcd) lost every run to those probes, after printing a mismatch of
-0.035% at tt.
+Antenna and density rules and a LEF were not run.
