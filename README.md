@@ -17,47 +17,51 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-Figures from the schematic (before the core was drawn), from the `.ci/run` of
-commit 748ee05 ("Pending follows the runs of the new filter", `signoff run`,
-four corners, 30 fixed-seed samples a corner for the pump mismatch and the
-twin-T). The tt column is its tt run, the last column the worst of its four
-corners. The model rows are estimates from .noise.
+Figures from two `.ci/run`s, each `signoff run` at four corners with 30
+fixed-seed samples a corner for the pump mismatch and the twin-T: the
+schematic in the run of commit 748ee05, before the core was drawn, and the
+extracted core in the run of commit 800e6fe (pfd, cp and lf from their folded
+extractions, the VCO and prescaler from their schematics). The worst of the
+four corners is given for each. The model rows are estimates from .noise.
 
-| Row | Limit | tt | Worst corner | Source |
+| Row | Limit | Schematic, worst corner | Extracted core, worst corner | Bench |
 |---|---|---|---|---|
-| Reach of 580 MHz | at least 0 MHz | 75.3 MHz | 35.0 MHz (ss_cold) | tune bench, schematic |
-| Reach of 920 MHz | at least 0 MHz | 179.8 MHz | 14.2 MHz (ss_cold) | tune bench, schematic |
-| Reach of 580 MHz, ff at 1.08 V and 125 C | at least 0 MHz | | 42.1 MHz | tune bench, schematic |
-| Pump mismatch, 30 samples | at most 5% | | 4.59% (ss_cold) | cp bench, schematic |
-| Pump systematic mismatch | at most 1% | 0.03% | 0.22% (ss_cold) | cp bench, schematic |
-| Pump systematic mismatch, ff at 1.08 V and 125 C | at most 1% | | 0.25% | cp bench, schematic |
-| Pump source devices' margin | at least 50 mV | 72.5 mV | 57.7 mV (ss_cold) | cp bench, schematic |
-| Pump current for out +-40 mV | at most 2% | 0.69% | 1.65% (ss_hot) | cp bench, schematic |
-| Pump stack headroom | at least 0 mV | -36.4 mV | -121.7 mV (ss_hot), open | cp bench, schematic |
-| Charge at zero offset | at most 10 fC | | 7.3 fC (ss_cold) | pumpgain bench, schematic |
-| Replica loop phase margin | at least 60 deg | 71.1 deg | 70.8 deg (ff_cold) | replica bench, schematic |
-| Phase margin at N = 24 | at least 45 deg | 50.3 deg | 50.3 deg (tt) | model bench, schematic |
-| Phase margin at N = 36 | at least 45 deg | 51.8 deg | 50.2 deg (ff_cold) | model bench, schematic |
-| Integrated jitter | at most 8 ps | 19.1 ps | 19.9 ps (ss_cold), open | model bench, schematic |
-| Twin-T at 25 MHz, 30 samples | at most -18 dB | | -20.5 dB (ff_cold) | notch bench, schematic |
+| Reach of 580 MHz | at least 0 MHz | 35.0 MHz (ss_cold) | 35.0 MHz (ss_cold), VCO schematic | tune bench |
+| Reach of 920 MHz | at least 0 MHz | 14.2 MHz (ss_cold) | 14.2 MHz (ss_cold), VCO schematic | tune bench |
+| Reach of 580 MHz, ff at 1.08 V and 125 C | at least 0 MHz | 42.1 MHz | 42.1 MHz, VCO schematic | tune bench |
+| Pump mismatch, 30 samples | at most 5% | 4.59% (ss_cold) | 4.59% (ss_cold) | cp bench |
+| Pump systematic mismatch | at most 1% | 0.22% (ss_cold) | 0.30% (ss_cold) | cp bench |
+| Pump systematic mismatch, ff at 1.08 V and 125 C | at most 1% | 0.25% | 0.30% | cp bench |
+| Pump source devices' margin | at least 50 mV | 57.7 mV (ss_cold) | 51.1 mV (ss_cold) | cp bench |
+| Pump current for out +-40 mV | at most 2% | 1.65% (ss_hot) | 1.68% (ss_hot) | cp bench |
+| Pump stack headroom | at least 0 mV | -121.7 mV (ss_hot), open | -116.6 mV (ss_hot), open | cp bench |
+| Charge at zero offset | at most 10 fC | 7.3 fC (ss_cold) | 7.3 fC (ss_cold) | pumpgain bench |
+| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 16.2% (ss_cold), open | pumpgain bench |
+| Core coupling into vctrl and the twin-T | at most 100 aF | | 0.011 aF (ss_hot) | coupling bench, core configuration |
+| Replica loop phase margin | at least 60 deg | 70.8 deg (ff_cold) | 71.5 deg (ff_cold), cp_core schematic | replica bench |
+| Phase margin at N = 24 | at least 45 deg | 50.3 deg (tt) | 50.2 deg (tt) | model bench |
+| Phase margin at N = 36 | at least 45 deg | 50.2 deg (ff_cold) | 50.0 deg (ff_cold) | model bench |
+| Integrated jitter | at most 8 ps | 19.9 ps (ss_cold), open | 20.5 ps (ss_cold), open | model bench |
+| Twin-T at 25 MHz, 30 samples | at most -18 dB | -20.5 dB (ff_cold) | -20.7 dB (ss_hot) | notch bench |
 
-The loop bench at N = 32 in the same run:
+The loop bench at N = 32, extracted core (run of 800e6fe), with the schematic
+(run of 748ee05) in brackets:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock time from cold start | at most 4 us | 2.49 us | 2.11 us | 1.88 us | 1.82 us |
-| Frequency error after lock | at most 0.1% | 0.025% | 0.010% | 0.008% | 0.005% |
-| Reference spur | at most -45 dBc | -85.0 dBc | -62.0 dBc | -65.9 dBc | -68.3 dBc |
-| Spurs at 2 and 3 times fref | at most -45 dBc | -51.1 dBc | -52.7 dBc | -55.0 dBc | -60.7 dBc |
-| Spur window after lock | at least 0 us | 0.11 us | 0.49 us | 0.72 us | 0.78 us |
-| Spur window, halves | at most 1 dB | 10.9 dB, open | 2.3 dB, open | 2.6 dB, open | 1.2 dB, open |
-| Ripple over the 12.5 MHz floor | at least 10 dB | 18.1 dB | 45.0 dB | 26.5 dB | 48.6 dB |
-| Even/odd output periods | at most 1 ps | 0.17 ps | 0.14 ps | 0.28 ps | 0.07 ps |
-| Supply current at 800 MHz | at most 2.5 mA | 2.02 mA | | | |
+| Lock time from cold start | at most 4 us | 2.45 (2.49) us | 2.11 (2.11) us | 1.76 (1.88) us | 1.86 (1.82) us |
+| Frequency error after lock | at most 0.1% | 0.025% | 0.009% | 0.007% | 0.005% |
+| Reference spur | at most -45 dBc | -83.2 (-85.0) dBc | -62.0 (-62.0) dBc | -69.9 (-65.9) dBc | -71.4 (-68.3) dBc |
+| Spurs at 2 and 3 times fref | at most -45 dBc | -52.4 (-51.1) dBc | -53.9 (-52.7) dBc | -58.2 (-55.0) dBc | -62.0 (-60.7) dBc |
+| Spur window after lock | at least 0 us | 0.15 (0.11) us | 0.49 (0.49) us | 0.84 (0.72) us | 0.74 (0.78) us |
+| Spur window, halves | at most 1 dB | 9.0 (10.9) dB, open | 2.0 (2.3) dB, open | 3.0 (2.6) dB, open | 0.8 (1.2) dB |
+| Ripple over the 12.5 MHz floor | at least 10 dB | 13.4 (18.1) dB | 44.9 (45.0) dB | 31.3 (26.5) dB | 32.9 (48.6) dB |
+| Even/odd output periods | at most 1 ps | 0.13 (0.17) ps | 0.08 (0.14) ps | 0.27 (0.28) ps | 0.00 (0.07) ps |
+| Supply current at 800 MHz | at most 2.5 mA | 2.02 (2.02) mA | | | |
 | Locked vctrl | 0.3 to 0.75 V | 0.368 V | 0.506 V | 0.452 V | 0.619 V |
-| Peak after enable | | 947.6 MHz | 803.4 MHz | 809.9 MHz | 806.6 MHz |
+| Peak after enable | | 945.7 (947.6) MHz | 803.7 MHz | 806.0 MHz | 806.9 MHz |
 
-In the same run the tune bench also printed the VCO's supply pushing
+In the run of 748ee05 the tune bench also printed the VCO's supply pushing
 (schematic) in the band that holds 800 MHz, at 0.525 V control and vdd
 +-50 mV: 342 MHz/V at tt, 697 MHz/V at
 ss_hot, 1065 MHz/V at ss_cold and -264 MHz/V at ff_cold. The chip's supply
@@ -88,8 +92,8 @@ layout", "Loop filter layout" and "Core layout"). Each drawn cell passes DRC
 and LVS in its own configuration with one row on its extraction, and the main
 configuration simulates every drawn cell from Magic's extraction with its gate
 fingers folded back into the schematic's devices (tools/fold.py, `make
-folded`). The VCO and prescaler are not drawn, so every row whose bench runs
-them is judged on its item ROW/schematic and listed in signoff/pending.
+folded`). The VCO and prescaler are not drawn and are simulated from their
+schematics.
 
 | Cell | Size | Devices, Magic / folded | Own row | Figure | Run |
 |---|---|---|---|---|---|

@@ -161,3 +161,14 @@ first loop's 4.6 us, so at the interval's rate a whole run costs
 = 4112 / 5016 = 0.82 of the first loop's. Without the folding Magic's
 extraction holds 252 devices in the core in place of 163, with the pump's
 fingers each a PSP instance.
+
+In the `.ci/run` of commit 800e6fe, the first with the loop on the folded
+core and the four block configurations running side by side with the main
+one, the whole run took 90 minutes (07:13 to 08:43). The loop bench took 86
+minutes at tt, 77 at ss_hot, 79 at ss_cold and 87 at ff_cold, model 18 to 19,
+tune 4 to 8 (6 at the crossed corner), pumpgain 6 to 7, pfdhold about 1, and
+cp, replica, vtoi and notch under 1 minute a run (30 samples a corner for cp
+and notch). In the block configurations pumpgain took 15 to 17 minutes a
+corner beside the main run, coupling 3 to 4, pfdhold 2 and notch under 1. That
+run failed only on pending rows that no longer failed (design note "Core
+layout" has the rows' figures).
