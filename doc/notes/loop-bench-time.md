@@ -170,5 +170,5 @@ tune 4 to 8 (6 at the crossed corner), pumpgain 6 to 7, pfdhold about 1, and
 cp, replica, vtoi and notch under 1 minute a run (30 samples a corner for cp
 and notch). In the block configurations pumpgain took 15 to 17 minutes a
 corner beside the main run, coupling 3 to 4, pfdhold 2 and notch under 1. That
-run failed only on pending rows that no longer failed (design note "Core
-layout" has the rows' figures).
+run failed only on pending rows that no longer failed, which were then taken
+out of signoff/pending; the README has its figures.
