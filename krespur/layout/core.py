@@ -3,7 +3,7 @@ import importlib
 
 import gdstk
 
-from krespur.layout import METAL, pin, rect
+from krespur.layout import METAL, lf as filter_layout, pin, rect
 
 WIRE = 0.3
 PAD = 0.4
@@ -20,8 +20,9 @@ VDD_X = -6.0
 EDGE = -10.0
 TOP_MARGIN = 4.0
 BOTTOM_MARGIN = 4.0
-OUT_X = 268.0         # cp's out comes down right of lf's series resistor
-HOLD_STRAP_Y = 233.5  # top of the main capacitor's last TopMetal1 row
+OUT_X = filter_layout.SERIES_X + 6.0  # cp's out comes down right of lf's series resistor
+# top of the main capacitor's last TopMetal1 row
+HOLD_STRAP_Y = 3 * filter_layout.UNIT_PITCH + filter_layout.STRAP[1]
 
 
 def block(devices, name):
@@ -117,7 +118,7 @@ def draw(devices):
     # out down to lf's in track, hold onto the main capacitor's top plate
     x_out, y_out = at_cp("out")
     x_in, y_in = lf_pins["in"][0]
-    in_end = 137.0
+    in_end = filter_layout.IN_END
     vertical(cell, 4, x_out, in_end, y_out)
     via(cell, devices, x_out, in_end, 3, 4)
     horizontal(cell, 3, in_end, x_in, x_out)

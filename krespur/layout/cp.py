@@ -1,10 +1,10 @@
 """Charge pump on the kit's PCells: rows of single-finger devices with routing over each row."""
 import math
-import re
 from pathlib import Path
 
 import gdstk
 
+from krespur import netlist
 from krespur.layout import GATPOLY, METAL, NWELL, pin, place, rect
 
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells/cp_core.spice"
@@ -72,27 +72,16 @@ def um(text):
 
 def read_schematic():
     """Elements of cp_core: name -> dict of kind, nets and sizes."""
-    elements, inside = {}, False
-    for line in SCHEMATIC.read_text().splitlines():
-        line = line.split(";")[0].strip()
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            inside = words[1] == "cp_core"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            params = dict(re.findall(r"(\w+)=(\S+)", line))
-            model = words[5] if words[5].startswith("sg13") else words[4]
-            if model.startswith("sg13_lv"):
-                kind = "n" if "nmos" in model else "p"
-                # the wrapper ties sense to rep
-                nets = {key: "rep" if net == "sense" else net for key, net in zip("dgsb", words[1:5])}
-            else:
-                kind = "r" if model == "rppd" else "c"
-                nets = {"a": words[1], "b": words[2]}
-            elements[words[0]] = {"kind": kind, "nets": nets, "w": um(params["w"]), "l": um(params["l"])}
+    elements = {}
+    for inst in netlist.read([SCHEMATIC])["cp_core"].instances:
+        if inst.model.startswith("sg13_lv"):
+            kind = "n" if "nmos" in inst.model else "p"
+            # the wrapper ties sense to rep
+            nets = {key: "rep" if net == "sense" else net for key, net in zip("dgsb", inst.nodes)}
+        else:
+            kind = "r" if inst.model == "rppd" else "c"
+            nets = {"a": inst.nodes[0], "b": inst.nodes[1]}
+        elements[inst.name] = {"kind": kind, "nets": nets, "w": um(inst.params["w"]), "l": um(inst.params["l"])}
     return elements
 
 

@@ -11,6 +11,9 @@ R_Y = 5.0
 RN_L = 65.42
 C_X = 310.0
 TRACK_X = 305.0
+SERIES_X, SERIES_Y = 262.0, 140.0
+IN_END = 137.0        # in's Metal3 track ends under the series resistor
+STRAP = (20.0, 41.0)  # TopMetal1 straps over each row and column of the main capacitor
 
 
 def bar(cell, level, x, y0, y1, width=0.8):
@@ -44,18 +47,18 @@ def draw(devices):
     rect(cell, METAL[5], -0.6, -8.0, span + 0.6, span + 0.6)
     for k in range(4):
         offset = k * UNIT_PITCH
-        rect(cell, METAL[6], 0.5, offset + 20, span - 0.5, offset + 41)
-        rect(cell, METAL[6], offset + 20, 0.5, offset + 41, span - 0.5)
+        rect(cell, METAL[6], 0.5, offset + STRAP[0], span - 0.5, offset + STRAP[1])
+        rect(cell, METAL[6], offset + STRAP[0], 0.5, offset + STRAP[1], span - 0.5)
 
     # series resistor
-    rx, ry = 262.0, 140.0
+    rx, ry = SERIES_X, SERIES_Y
     place(cell, rseries, rx, ry)
     bar(cell, 1, rx + 1, 192.47, 195.5)
     stack(cell, devices, rx + 1, 195.5, 1, 6, 2, 2)
     rect(cell, METAL[6], span - 1, 194.0, rx + 2.5, 197.5)
     pin(cell, "cap", 6, span - 1, 194.0, span + 4, 197.5)
-    bar(cell, 1, rx + 1, 137.0, ry - 0.13)
-    stack(cell, devices, rx + 1, 137.0, 1, 3)
+    bar(cell, 1, rx + 1, IN_END, ry - 0.13)
+    stack(cell, devices, rx + 1, IN_END, 1, 3)
 
     # notch resistors: dummy, rn1, rh1, rh2, rn2, dummy
     xs = [270.0 + R_PITCH * k for k in range(6)]
@@ -83,7 +86,7 @@ def draw(devices):
     bar(cell, 1, xs[1] + 1, 2.6, bottom + 0.3)
     stack(cell, devices, xs[1] + 1, 2.6, 1, 3)
     bar(cell, 3, xs[1] + 1, 2.6, 32.31, 1.0)
-    bar(cell, 3, rx + 1, 31.31, 137.0, 1.0)
+    bar(cell, 3, rx + 1, 31.31, IN_END, 1.0)
     run(cell, 3, 31.81, rx + 0.5, TRACK_X, 1.0)
     pin(cell, "in", 3, rx + 0.5, 100.0, rx + 1.5, 104.0)
 

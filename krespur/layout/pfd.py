@@ -1,10 +1,10 @@
 """Phase-frequency detector on the kit's PCells, its up and down halves drawn as mirror images."""
 import math
-import re
 from pathlib import Path
 
 import gdstk
 
+from krespur import netlist
 from krespur.layout import GATPOLY, METAL, NWELL, pin, place, rect
 
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells/pfd.spice"
@@ -52,24 +52,15 @@ def landing(cell, x, y):
 
 def read_schematic():
     """Devices of each subcircuit (name -> model, d, g, s, w, l), ports and instances."""
-    subckts, ports, instances, current = {}, {}, {}, None
-    for line in SCHEMATIC.read_text().splitlines():
-        line = line.split(";")[0].strip()
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            ports[current] = words[2:]
-            subckts[current] = {}
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0].startswith("x") and words[5].startswith("sg13_lv"):
-            params = dict(re.findall(r"(\w+)=(\S+)", line))
-            subckts[current][words[0]] = (words[5], words[1], words[2], words[3],
-                                          params["w"], params["l"])
-        elif current and words[0].startswith("x"):
-            instances[words[0]] = (words[-1], words[1:-1])
+    subckts, ports, instances = {}, {}, {}
+    for name, subckt in netlist.read([SCHEMATIC]).items():
+        ports[name] = subckt.ports
+        subckts[name] = {}
+        for inst in subckt.instances:
+            if inst.model.startswith("sg13_lv"):
+                subckts[name][inst.name] = (inst.model, *inst.nodes[:3], inst.params["w"], inst.params["l"])
+            else:
+                instances[inst.name] = (inst.model, inst.nodes)
     return subckts, ports, instances
 
 

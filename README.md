@@ -67,13 +67,14 @@ In the run of 748ee05 the tune bench also printed the VCO's supply pushing
 ss_hot, 1065 MHz/V at ss_cold and -264 MHz/V at ff_cold. The chip's supply
 carries the converter's ripple, so this figure belongs in the datasheet.
 
-The jitter estimate is set by the V-to-I's own noise referred to vctrl, 71 to
-81% of it at the worst N (design note "V-to-I noise and the band switches").
+The jitter estimate is set by the V-to-I's own noise referred to vctrl, 65 to
+78% of it at the worst N in the model bench of the run of 800e6fe (design note
+"V-to-I noise and the band switches").
 The loop filter, 6.8 kohm and 90 pF with the twin-T, was chosen for the tail
 with which the loop settles (design note "Loop filter set by its settling
 tail"). At tt the loop starts 0.15 V above its locked vctrl, because 800 MHz
-lies low in band 2, so it overshoots to 948 MHz and its spur window is still
-settling at 3.6 us. The pump's stack headroom is out of reach at ss_hot, where
+lies low in band 2, so it overshoots to 946 MHz and its spur window is still
+settling at 3.6 us (loop bench, extracted core, run of 800e6fe). The pump's stack headroom is out of reach at ss_hot, where
 two devices at Vdsat and a switch do not fit in 0.3 V, and its output current
 is held instead.
 
@@ -95,18 +96,19 @@ fingers folded back into the schematic's devices (tools/fold.py, `make
 folded`). The VCO and prescaler are not drawn and are simulated from their
 schematics.
 
-| Cell | Size | Devices, Magic / folded | Own row | Figure | Run |
-|---|---|---|---|---|---|
-| pfd | 77.9 x 18.8 um | 78 / 78 | pfd_hold, at most 50 mV | 5.3 to 7.7 mV | `signoff run signoff/pfd.toml`, extracted |
-| cp | 202.5 x 82.4 um | 170 / 75 | pump_q0, at most 10 fC | 7.21 fC (ss_cold) | `signoff run signoff/cp.toml`, extracted pfd, cp and lf |
-| lf | 345.6 x 262.3 um | 27 / 10 | notch_null, 24 to 26 MHz | 24.86 MHz | `signoff run signoff/lf.toml`, extracted |
-| core | 399.4 x 392.5 um | 275 / 163 | core_coupling, at most 100 aF | 0.011 aF (ss_hot) | `signoff run signoff/core.toml`, extracted |
+| Cell | Size | Devices, Magic / folded | Own row | Figure, extracted |
+|---|---|---|---|---|
+| pfd | 77.9 x 18.8 um | 78 / 78 | pfd_hold, at most 50 mV | 5.3 to 7.7 mV |
+| cp | 202.5 x 82.4 um | 170 / 75 | pump_q0, at most 10 fC | 7.21 fC (ss_cold), with pfd and lf extracted |
+| lf | 345.6 x 262.3 um | 27 / 10 | notch_null, 24 to 26 MHz | 24.86 MHz |
+| core | 399.4 x 392.5 um | 275 / 163 | core_coupling, at most 100 aF | 0.011 aF (ss_hot) |
 
-The layout fault refb_beside_vctrl (refb run beside vctrl) raises
-core_coupling to 1473 aF and is caught. The figures are from the runs named,
-on this machine, of the commit that lands the core; Magic's counts include the
-dummies, resistors and capacitor units. With the core extracted, the pump's
-slope error at ss_cold rose from 9.1% to 16.2% against 15% (listed in
+The figures are from the `.ci/run` of commit 800e6fe (each block's own
+configuration, extracted layout), and the device counts from `make folded` of
+that commit; Magic's counts include the dummies, resistors and capacitor units.
+In the same run the layout fault refb_beside_vctrl (refb run beside vctrl)
+raised core_coupling to 1473 aF and was caught. With the core extracted, the
+pump's slope error at ss_cold rose from 9.1% to 16.2% against 15% (listed in
 signoff/pending), and the narrow cascode fingers that first cost the pump its
 source margin were widened (design note "Pump source margin lost to narrow
 cascode fingers").
