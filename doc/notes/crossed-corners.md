@@ -226,3 +226,167 @@ below the one at which the prescaler was run at that crossing above.
 | ss_bcs_cold | 93.2 MHz | 115.0 MHz | 1055 MHz | 25.2 uA/V | 157.7 to 226.3 uA |
 | ff_wcs_cold | 94.3 MHz (table) | 110.1 MHz (table) | 1492 MHz | 148.4 uA/V | 147.2 to 243.8 uA |
 | ff_wcs_hot | 90.3 MHz | 144.5 MHz | 1377 MHz | 87.9 uA/V | 134.5 to 207.0 uA |
+
+## Drawn blocks on their extractions
+
+The detector, the pump and the loop filter are now drawn, and
+signoff/krespur.toml simulates them from their folded extractions. The pump's
+down cascodes (xref_cas, xdn_cas, xrep_dn_cas) are 40/0.5 um in four fingers.
+Each drawn block's shortest bench was run again at every crossing that applies
+to it, at commit 4cb6ab3, outside CI and on the extracted netlists. The scratch
+configuration is the one above without the prescaler deck. Every run had its
+own folder under build/, one ngspice thread and no time limit:
+
+    signoff sim /tmp/cross/crossings.toml cp -j 1 --samples 0 --corner CROSSING --out build/sim_xd_cp_CROSSING
+    signoff sim /tmp/cross/crossings.toml replica -j 1 --corner CROSSING --out build/sim_xd_replica_CROSSING
+    signoff sim /tmp/cross/crossings.toml pfdhold -j 1 --corner CROSSING --out build/sim_xd_pfdhold_CROSSING
+    signoff sim /tmp/cross/crossings.toml notch -j 1 --corner CROSSING --out build/sim_xd_notch_CROSSING
+    signoff sim /tmp/cross/crossings.toml notch -j 1 --corner lf_rwcs_cbcs --at temp=-40,27,125 --out build/sim_xd_notch_lf_rwcs_cbcs
+    signoff sim /tmp/cross/crossings.toml notch -j 1 --corner lf_rbcs_cwcs --at temp=-40,27,125 --out build/sim_xd_notch_lf_rbcs_cwcs
+    signoff sim /tmp/cross/crossings.toml pumpgain -j 1 --samples 0 --corner CROSSING --out build/sim_xd_pumpgain_CROSSING
+    signoff sim signoff/krespur.toml cp -j 1 --samples 0 --corner ff_cold --at vdd=1.08 --at temp=125 --out build/sim_xd_cp_ff_cold_lv_hot
+
+cp, replica, pfdhold and notch ran at the six crossings of transistors and
+passives, and notch also at the two lf crossings. pumpgain ran only at
+ss_cold_hv and ff_hot_lv, the crossings nearest ss_cold and ff_cold, at which
+its rows are judged. notch ran with the 30 fixed-seed mismatch samples of
+notch_attenuation, and cp without samples. The replica bench opens the loop in
+cp_core, which has no layout of its own, so its loop is the schematic of
+cp_core with the extracted filter.
+
+The limits applied are those of pfd_hold, notch_attenuation (every sample),
+cp_systematic, cp_source_margin, cp_flat, cp_headroom, replica_stability,
+pump_gain_slope, pump_dead_zone and pump_q0. notch_null is applied on the two
+lf crossings only, as above. cp_mismatch was not judged. With `--corner`,
+signoff also ran the cp bench at cp_systematic_crossed's own 1.08 V and 125 C
+at each crossing. Those runs repeat ss_hot and the hot crossings and are left
+out of the tables.
+
+### Pump
+
+| Crossing | cp_systematic | cp_source_margin | cp_flat | cp_headroom | Up and down at 0.525 V | Replica margin | Met |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.10% | 56.2 mV | 0.30% | 38.2 mV | 30.94 and 30.95 uA | 77.1 deg | yes |
+| ff_hot_lv | 0.30% | 64.3 mV | 1.50% | -120.3 mV | 33.48 and 33.40 uA | 68.8 deg | **no**, cp_headroom |
+| ss_bcs_hot | 0.53% | 53.8 mV | 1.68% | -116.6 mV | 31.41 and 31.25 uA | 68.2 deg | **no**, cp_headroom |
+| ss_bcs_cold | 0.30% | 51.1 mV | 0.52% | 39.8 mV | 30.48 and 30.50 uA | 72.3 deg | yes |
+| ff_wcs_cold | 0.01% | 59.9 mV | 0.19% | 31.8 mV | 31.47 and 31.47 uA | 77.6 deg | yes |
+| ff_wcs_hot | 0.14% | 64.3 mV | 1.51% | -120.3 mV | 33.65 and 33.61 uA | 73.1 deg | **no**, cp_headroom |
+
+The run on the project's configuration at ff_cold with 1.08 V and 125 C gave
+the figures of ff_hot_lv, and cp_systematic_crossed holds there with 0.30%.
+
+cp_headroom misses at the three hot crossings with 1.08 V, as it does at
+ss_hot. The cascodes leave saturation within the 0.3 to 0.75 V range. At
+ff_hot_lv the up cascode falls 101.4 mV and the down cascode 120.3 mV short of
+Vdsat, and at ss_bcs_hot 87.2 mV and 116.6 mV. The sources keep 53.8 to 79.3 mV of margin, so
+the output current moves by at most 1.68% for out +-40 mV. The row is open at
+ss_hot for the same reason (pending, cp_headroom).
+
+### Pump gain
+
+| Crossing | pump_gain_slope | pump_dead_zone | Charge at 0 ps (pump_q0) | Charge at -300 and +300 ps | vbp and vbn excursion | Met |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 13.7% | 0 | -3.58 fC | -12.74 and 6.10 fC | 2.9 and 7.3 mV | yes |
+| ff_hot_lv | 26.9% | 0 | 1.24 fC | -8.71 and 11.67 fC | 4.3 and 10.1 mV | **no**, pump_gain_slope |
+| ff_hot_lv, schematic | 16.7% | 0 | 1.87 fC | -8.09 and 11.94 fC | 5.1 and 11.7 mV | **no**, pump_gain_slope |
+
+The bench takes the local slope of the charge per period over +-30 ps and
+compares it with 30 uA. At ff_hot_lv the slope is 31.4 to 34.2 uA for negative
+offsets (33.2 uA on average, the pump's dc current there) and rises to 38.1 uA
+at +140 ps on the up side (35.4 uA on average over positive offsets). Two
+causes add. The pump runs 11% above 30 uA at this crossing (below), and the up
+path gains charge as its pulse lengthens, as pending records at ss_cold on the
+extraction. Against the crossing's own 33.4 uA the worst slope is 13.8% high.
+The same bench on the schematic (`--schematic`, folder
+build/sim_xd_pumpgain_ff_hot_lv_schematic) misses the row as well, with 16.7%.
+There the slope averages 32.9 uA for negative offsets and peaks at 35.0 uA at
++210 ps, so the reference's excess fails the row on its own at this crossing,
+and the extraction adds about 3 uA to the up side's peak.
+At ss_cold_hv the slope averages 30.8 uA for negative offsets and peaks at
+34.1 uA at +170 ps.
+
+### Pump reference at ff, 1.08 V and 125 C
+
+The operating points below come from a scratch deck outside the project
+(build/xd_cp_refop): the cp bench's circuit and corner header with the
+extracted pump and filter, and an operating point at out = 0.525 V with up on
+and then with down on. At tt, ff_cold and ff_hot_lv the schematic gave the
+same values to four digits, because the extraction adds only capacitance. The column "24 um, schematic"
+holds the figures recorded for the earlier down cascodes (design note "Pump
+balance at fast, hot, low-supply corners").
+
+| Quantity | tt | ff_cold | ff_hot_lv | 24 um, schematic, ff_hot_lv |
+|---|---|---|---|---|
+| vbn | 277.0 mV | 274.4 mV | 175.3 mV | 169 mV |
+| xref_cas Vds against Vdsat | 73.8 against 123.2 mV | 107.8 against 99.2 mV | 13.2 against 206.5 mV | 18 mV |
+| xref_src Vds against Vdsat | 199.4 against 129.0 mV | 163.5 against 104.7 mV | 156.8 against 168.0 mV | 146 against 168 mV |
+| Reference branch (xref_src) | 30.76 uA | 31.20 uA | 30.83 uA | |
+| Pump source (xdn_src, down on) | 31.11 uA | 31.47 uA | 33.73 uA | 33.7 uA |
+| Output, up and down | 31.09 and 31.08 uA | 31.46 and 31.47 uA | 33.48 and 33.40 uA | |
+| Up clamp sink (xclamp_up_sink) | 32.35 uA | 36.27 uA | 31.22 uA | 32 uA |
+| Replica amplifier tail (xamp_ntail) | 9.78 uA | 10.07 uA | 11.42 uA | 12 to 14 uA |
+
+The down reference still leaves saturation at this crossing. The gate of xref_cas
+at 0.472 V holds ndref at 0.162 V, only 13 mV below vbn, so xref_src has 11 mV
+less than its Vdsat (22 mV less with the 24 um cascodes). The reference branch
+carries 30.8 uA, as at tt, but the pump's sources, with 114 mV of margin at the
+same gate voltage, carry 9.4% more than it, against 1.1% at tt and 0.9% at
+ff_cold. The pump current is unchanged from the 24 um cascodes. The wcs
+passives (ff_wcs_hot) give the same reference, with the output at 33.65 and
+33.61 uA.
+
+The up clamp's sink, drawn as 20 uA, carries 31 to 36 uA at every corner in the
+table, with its drain at 0.88 to 1.10 V against 0.16 to 0.20 V on xref_src. Its
+excess over 20 uA is therefore not an effect of this crossing, and it was not
+analysed further.
+
+### Detector
+
+| Crossing | hold_drift_mv | Met |
+|---|---|---|
+| ss_cold_hv | 6.80 mV | yes |
+| ff_hot_lv | 7.02 mV | yes |
+| ss_bcs_hot | 5.98 mV | yes |
+| ss_bcs_cold | 5.25 mV | yes |
+| ff_wcs_cold | 7.74 mV | yes |
+| ff_wcs_hot | 7.02 mV | yes |
+
+The detector holds no passive device, so the crossings that differ from a
+locked corner only in their passives repeat its figure (ss_bcs_hot gives that
+of ss_hot, ss_bcs_cold that of ss_cold, ff_wcs_cold that of ff_cold). The
+extracted cell shows a coupling step of 5 to 8 mV on x through the hold, where
+the schematic gave 0.24 to 0.65 mV at the same crossings (Results, above). The
+design note "PFD layout" (section Sign-off) finds the same step at the locked
+corners.
+
+### Loop filter
+
+| Crossing | fref_db, typical | fref_db, worst of 30 | Null | Met |
+|---|---|---|---|---|
+| ss_cold_hv | -22.04 dB | -21.93 dB | 20.77 MHz | yes |
+| ff_hot_lv | -22.15 dB | -22.13 dB | 30.03 MHz | yes |
+| ss_bcs_hot | -22.15 dB | -22.13 dB | 30.03 MHz | yes |
+| ss_bcs_cold | -20.83 dB | -20.81 dB | 30.93 MHz | yes |
+| ff_wcs_cold | -22.04 dB | -21.93 dB | 20.77 MHz | yes |
+| ff_wcs_hot | -20.76 dB | -20.67 dB | 20.16 MHz | yes |
+| lf_rwcs_cbcs, -40 C | -45.08 dB | -44.75 dB | 25.33 MHz | yes |
+| lf_rwcs_cbcs, 27 C | -55.54 dB | -54.50 dB | 25.09 MHz | yes |
+| lf_rwcs_cbcs, 125 C | -43.08 dB | -41.96 dB | 24.59 MHz | yes |
+| lf_rbcs_cwcs, -40 C | -44.12 dB | -43.81 dB | 25.36 MHz | yes |
+| lf_rbcs_cwcs, 27 C | -53.31 dB | -52.45 dB | 25.12 MHz | yes |
+| lf_rbcs_cwcs, 125 C | -43.52 dB | -42.31 dB | 24.62 MHz | yes |
+
+The filter attenuates 25 MHz by at least 20.67 dB at every crossing and every
+sample. Its figures depend only on the passives and the temperature, so
+crossings with the same passives and temperature give the same figures. On the
+two lf crossings the null lies within 24.59 to 25.36 MHz, about 0.6% below the
+schematic's figures above, close to the 0.5% that the wiring on mr and mc
+gives at tt (design note "Loop filter layout").
+
+### Not run
+
+The VCO and the prescaler are not drawn, so tune, vtoi and the prescaler deck
+were not run again. cp_mismatch's 30 samples were not run at any crossing.
+pumpgain ran only at ss_cold_hv and ff_hot_lv. The loop, model and coupling
+benches and the relock cases were not run at any crossing.
