@@ -35,6 +35,15 @@ QUIET = ["out", "hold"]
 NOISY = ["up", "upb", "dn", "dnb", "sup", "sdn", "sud", "sdd"]
 CLEARANCE = 3.0
 
+# the up and down controls keep the same clearance from each other. side by side, each spine took
+# 2 fF from its neighbour of the other path, whose edge then moved this one's switch edge whenever the
+# two came within about 150 ps, and the pump gain rose there
+UP_SIDE = ["up", "upb", "sup", "sud"]
+DOWN_SIDE = ["dn", "dnb", "sdn", "sdd"]
+
+# a complement's spine beside its own
+PARTNER = {"upb": "up", "dnb": "dn"}
+
 # finger width equal to the 2 um diode xpre_da, whose threshold the sink copies
 FINGERS = {"xpre_sink": 20}
 
@@ -296,10 +305,11 @@ def draw(devices):
                   and (len(present[net]) > 1 or net in TOP_PORTS + BOTTOM_PORTS)]
         for net in sorted(wanted, key=lambda n: (n not in QUIET + NOISY, n)):
             xs = sorted(x for row in rows for n, x, _ in row.terminals if n == net)
-            target = xs[len(xs) // 2]
+            target = spines.get(PARTNER.get(net), xs[len(xs) // 2])
             taken = set(spines.values())
-            avoid = [spines[other] for other in (NOISY if net in QUIET else QUIET if net in NOISY else [])
-                     if other in spines]
+            apart = NOISY if net in QUIET else QUIET if net in NOISY else []
+            apart = apart + (DOWN_SIDE if net in UP_SIDE else UP_SIDE if net in DOWN_SIDE else [])
+            avoid = [spines[other] for other in apart if other in spines]
             spines[net] = min((s for s in grid if s not in taken and all(abs(s - a) >= CLEARANCE for a in avoid)),
                               key=lambda s: abs(s - target))
 
