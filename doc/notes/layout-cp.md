@@ -50,13 +50,13 @@ are both on vdd.
 | Port | Layer | Edge | Position (um) |
 |---|---|---|---|
 | en | Metal4 | top | x = 4.5 |
-| dnb | Metal4 | top | x = 8.1 |
-| up | Metal4 | top | x = 8.7 |
-| upb | Metal4 | top | x = 9.3 |
+| upb | Metal4 | top | x = 5.7 |
+| up | Metal4 | top | x = 6.3 |
+| dnb | Metal4 | top | x = 9.3 |
 | dn | Metal4 | top | x = 9.9 |
 | preset | Metal4 | top | x = 58.5 |
 | hold | Metal4 | bottom | x = 44.7 |
-| out | Metal4 | bottom | x = 68.1 |
+| out | Metal4 | bottom | x = 71.7 |
 | ibias | Metal4 | left | y = 35.8 to 36.4 |
 | vss | Metal1 | left and right | rail of row 0, y = 0 to 1.2 |
 | vdd | Metal1 | left and right | rail of row 4, y = 35.7 to 36.9 |
@@ -106,14 +106,22 @@ The switches and clamps of the up and down paths stand at the left end of rows
 5 and 6, the mirrors in the middle and the cascodes at the right end. The
 tracks of up, upb, dn, dnb and of the switched sources (sup, sud, sdn, sdd)
 therefore stay left of the cascodes, and out leaves the cascodes on a spine at
-x = 68.1 um with no switch-side track crossing under it. In rows 5 and 6 out
+x = 71.7 um with no switch-side track crossing under it. In rows 5 and 6 out
 runs on the lowest track, over the Metal1 rail, and a vss track runs directly
 above it from the strap to past its end. The spines of out and hold are kept
 at least 3 um from the spines of the switch controls and switched sources.
 hold stays in rows 2 to 4, which carry none of those nets.
 
+The spines of the up controls (upb, up) and of the down controls (dnb, dn)
+keep the same 3 um from each other, each complement beside its own control,
+with en, enb and vrs between the two pairs. Side by side at 0.6 um pitch, in
+the order dnb, up, upb, dn, they coupled 1.93 fF from up to dnb and 2.04 fF
+from upb to dn, which raised the extracted pump gain slope error from 9.4% to
+16.2% at ss_cold (design note "Pump gain slope on the extracted pump"). Drawn
+apart, the four couplings between the paths total 0.34 fF.
+
 In the extracted netlist out has no coupling capacitor to up, upb, dn, dnb,
-sup, sud, sdn or sdd, and hold has 1.3 aF to sdd and none to the others.
+sup, sud, sdn or sdd, and hold has none.
 With the switches of each path at both ends of its row, as first drawn, out
 carried 0.47 fF to these nets, the most to dnb (0.11 fF) and sdd (0.11 fF).
 
@@ -157,25 +165,26 @@ fingers.
 
 `signoff extract signoff/cp.toml cp` gives 161 transistors (the schematic's
 143 fingers and the 18 dummy fingers), four cap_cmim, five rppd with five ties
-for their bodies, and 516 coupling capacitors with 953 fF of wiring in all.
+for their bodies, and 515 coupling capacitors with 958.5 fF of wiring in all.
 Magic gives one dummy finger of each supply the source area of the whole
 supply net (1268 um2 on vss, 562 um2 on vdd) and the other dummies none. Every
 other device keeps its own junctions, and a dummy has all its terminals on one
-net, so this moves no current.
+net, so this moves no current. The nets with the most wiring, each summed over
+its coupling capacitors in the folded extraction of `make layout folded`, are:
 
 | Net | Wiring (fF) |
 |---|---|
-| vbp | 118.8 |
-| vbn | 87.2 |
-| rep | 77.3 |
-| vclamp_dn | 56.3 |
-| vbncas | 51.6 |
-| hold | 51.4 |
-| vclamp_up | 49.2 |
+| vbp | 124.2 |
+| vbn | 91.7 |
+| rep | 80.0 |
+| vbncas | 58.6 |
+| vclamp_dn | 56.8 |
+| hold | 51.5 |
+| vclamp_up | 49.4 |
 | vbpcas | 38.9 |
-| sup | 29.4 |
-| sdn | 22.3 |
-| out | 21.5 |
+| sup | 30.7 |
+| out | 26.6 |
+| sdn | 22.1 |
 
 vbp and rep carry the most, because their tracks run to the capacitor columns.
 The estimated loads that the schematic held were 3 to 5 fF.
