@@ -36,7 +36,7 @@ four corners is given for each. The model rows are estimates from .noise.
 | Pump current for out +-40 mV | at most 2% | 1.65% (ss_hot) | 1.68% (ss_hot) | cp bench |
 | Pump stack headroom | at least 0 mV | -121.7 mV (ss_hot), open | -116.6 mV (ss_hot), open | cp bench |
 | Charge at zero offset | at most 10 fC | 7.3 fC (ss_cold) | 7.3 fC (ss_cold) | pumpgain bench |
-| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 16.2% (ss_cold), open | pumpgain bench |
+| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 16.2% (ss_cold), mended since (see Layout) | pumpgain bench |
 | Core coupling into vctrl and the twin-T | at most 100 aF | | 0.011 aF (ss_hot) | coupling bench, core configuration |
 | Replica loop phase margin | at least 60 deg | 70.8 deg (ff_cold) | 71.5 deg (ff_cold), cp_core schematic | replica bench |
 | Phase margin at N = 24 | at least 45 deg | 50.3 deg (tt) | 50.2 deg (tt) | model bench |
@@ -108,10 +108,13 @@ configuration, extracted layout), and the device counts from `make folded` of
 that commit; Magic's counts include the dummies, resistors and capacitor units.
 In the same run the layout fault refb_beside_vctrl (refb run beside vctrl)
 raised core_coupling to 1473 aF and was caught. With the core extracted, the
-pump's slope error at ss_cold rose from 9.1% to 16.2% against 15% (listed in
-signoff/pending), and the narrow cascode fingers that first cost the pump its
-source margin were widened (design note "Pump source margin lost to narrow
-cascode fingers").
+pump's slope error at ss_cold rose from 9.1% to 16.2% against 15%. The cause
+was coupling between the pump's up and down control spines, and with them
+drawn apart it is 10.7% at ss_cold, 10.0% at ff_cold and 14.6% at ss_hot
+(`signoff sim signoff/krespur.toml pumpgain --corner CORNER`, extracted pfd, cp
+and lf; design note "Pump gain slope on the extracted pump"). The narrow
+cascode fingers that first cost the pump its source margin were widened
+(design note "Pump source margin lost to narrow cascode fingers").
 
 ![Core layout](doc/plots/core_layout.png)
 
