@@ -14,23 +14,27 @@ In the testbench the reference has 1 ns edges, so at zero offset the down
 pulse starts 0.29 ns before the up pulse at ss_cold (design note
 "Source-switched pump with clamped nodes"). The edges at the switches therefore
 coincide near +290 ps and zero charge falls near +230 ps. The local slope
-stayed within 2% of 30 uA up to about +130 ps and rose to 34.9 uA at +260 ps,
+stayed within 7% of 30 uA up to about +130 ps and rose to 34.9 uA at +260 ps,
 the range in which the down edge leads the up edge by less than about 150 ps.
-Over that range the down path's drain current lost less charge per step than
-its pulse shortened, and the up path gained charge with a pulse of fixed width.
-Every figure in this section is from ss_cold.
+There the charge moves between the two paths. Integrated over a period, the
+down cascode's drain current falls by less than 30 uA per step of offset, and
+the up cascode's rises although its pulse keeps its width. Every figure in
+this section is from ss_cold.
 
 In cp the controls were drawn as Metal4 spines at 0.6 um pitch in the order
 dnb, up, upb, dn, from the top edge down to rows 6 and 5. The extraction gave
-1.93 fF between up and dnb and 2.04 fF between upb and dn, against 8 to 15 fF
-of wiring and gate on each line. A control edge of one path that arrives
-within one edge time of the other path's edge pushes that edge by an amount
-that depends on the offset, so the charge per step departs from Icp exactly
-where the edges come close. The extracted detector's edges (110 to 130 ps from
-20% to 80%, against 55 to 90 ps on the schematic) widen that window.
+1.93 fF between up and dnb and 2.04 fF between upb and dn, against 12 to
+15 fF of wiring on each line in the detector and the pump together. A control
+edge of one path that arrives within one edge time of the other path's edge
+pushes that edge by an amount that depends on the offset, so the charge per
+step departs from Icp where the edges come close. The extracted detector's
+edges (110 to 130 ps from 20% to 80%, against 55 to 90 ps on the schematic)
+widen that window.
 
 The cause was found with private copies of the testbench under build/, on the
-extracted pfd, cp and lf. The short deck runs offsets +100 to +300 ps in 10 ps
+extracted pfd, cp and lf, which are not project testbenches. The drain
+currents and edges above are from one of them that holds each offset for three
+periods. The short deck runs offsets +100 to +300 ps in 10 ps
 steps, two periods each, and computes the testbench's figure over them. Each
 variant below takes wiring capacitors out of cp's extraction only.
 
@@ -47,10 +51,12 @@ variant below takes wiring capacitors out of cp's extraction only.
 | wiring of up, upb, dn, dnb to ground | 10.55 |
 | the four couplings between up or upb and dn or dnb to ground | 9.90 |
 
-The up source node sup (30 fF of wiring) and its dummy's node sud were among
+The up source node sup (29 fF of wiring) and its dummy's node sud were among
 the first suspects, but taking their wiring out moved the figure by 0.2%. The
-bias lines move by 2.7 mV (vbp) and 7.0 mV (vbn) on the extraction, and
-taking their wiring out moved the figure by less than 1%.
+bias lines move by 2.7 mV (vbp) and 7.0 mV (vbn) on the extraction (the
+testbench's excursions in sim_pg_base_ss_cold), and taking their wiring out
+moved the figure by less than 1%. The same short deck on the mended layout
+gives 10.49%.
 
 The whole testbench, run from copies of its deck with the cells mixed, gave
 the following at ss_cold:
@@ -61,9 +67,10 @@ the following at ss_cold:
 | schematic | extracted | extracted | 12.27 |
 | extracted | schematic | extracted | 9.41 |
 
-The extracted detector alone costs about 1%, but it raises the cost of the
-pump's wiring, because its slower edges hold the two paths' edges in each
-other's window for longer.
+With the schematic pump, the extracted detector and filter cost about 1%
+against the schematic's 8.3%. With the extracted pump and filter, the
+extracted detector costs 4%, because its slower edges hold the two paths'
+edges in each other's window for longer.
 
 ## Fix
 
@@ -78,19 +85,42 @@ the paths fell from 4.05 fF to 0.34 fF, of which 0.28 fF is up to dnb.
 ## Attempts
 
 1. Spine clearance between the up and down controls, as above. pumpgain on
-   the extracted pfd, cp and lf, `signoff sim signoff/krespur.toml pumpgain
-   --corner CORNER`:
+   the extracted pfd, cp and lf with `signoff sim signoff/krespur.toml pumpgain
+   --corner CORNER` (folded extraction, folders sim_pg_fix1_CORNER under
+   build/), and the same bench in `signoff run signoff/cp.toml`, which
+   simulates Magic's extraction with every finger as its own device:
 
-| Corner | Slope error (%), before | after | pump_q0 (fC), before | after | Flat steps, after | Folder, after |
-|---|---|---|---|---|---|---|
-| ss_cold | 16.23 | 10.65 | 7.27 | 7.21 | 0 | sim_pg_fix1_ss_cold |
-| ff_cold | 12.9 | 10.03 | 1.84 | 2.22 | 0 | sim_pg_fix1_ff_cold |
-| ss_hot | 20.5 | 14.62 | 0.040 | 0.195 | 0 | sim_pg_fix1_ss_hot |
+| Corner | Slope error (%), before | after, folded | after, cp.toml | pump_q0 (fC), before | after, folded | after, cp.toml | Flat steps, after |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 16.23 | 10.65 | 11.11 | 7.27 | 7.21 | 7.20 | 0 |
+| ff_cold | 12.9 | 10.03 | 10.13 | 1.84 | 2.22 | 2.00 | 0 |
+| ss_hot | 20.5 | 14.62 | 14.31 | 0.040 | 0.195 | 0.297 | 0 |
 
-The figures before at ss_cold are from the same command (folder
+The figures before at ss_cold are from the folded command (folder
 sim_pg_base_ss_cold), and those at ff_cold and ss_hot from `signoff run
-signoff/cp.toml` before the change (design note "Charge pump layout"). The slope
-row is judged at ss_cold and ff_cold only.
+signoff/cp.toml` before the change (design note "Charge pump layout"). The
+slope row is judged at ss_cold and ff_cold only.
+
+The other rows of the pump, on the folded extraction with `signoff sim
+signoff/krespur.toml cp --corner CORNER --samples 30`, and replica_stability
+with `signoff sim signoff/krespur.toml replica` (cp_core, which has no layout,
+so from its schematic):
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cp_mismatch, worst of 30 (%) | 3.59 | 3.03 | 4.59 | 4.34 |
+| cp_systematic (%) | 0.023 | 0.25 | 0.30 | 0.013 |
+| cp_source_margin (mV) | 73.0 | 53.8 | 51.1 | 59.9 |
+| cp_flat (%) | 0.61 | 1.68 | 0.52 | 0.19 |
+| cp_headroom (mV) | -29.9 | -116.6 | 39.8 | 31.8 |
+| replica_stability (deg) | 71.9 | 72.1 | 77.2 | 71.5 |
+
+cp_systematic_crossed (ff at 1.08 V and 125 C) is 0.30%. Before the change
+the `.ci/run` of commit 800e6fe on the extracted core gave 4.59% for
+cp_mismatch, 0.30% for both systematic rows, 51.1 mV for the source margin,
+1.68% for cp_flat and -116.6 mV for cp_headroom, each the worst of its
+corners, so none of these worst figures moved. cp_headroom is still missed at
+ss_hot and tt, as before.
 
 ## Not mended
 

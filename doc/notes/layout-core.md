@@ -70,7 +70,9 @@ notch benches simulate with it. The limit of 100 aF is the design review's
 (R10).
 
 In `signoff run signoff/core.toml` (extracted core) the row reads 0.004 to
-0.011 aF over the four corners. Magic finds no capacitance between any net of
+0.010 aF over the four corners with the pump's up and down control spines
+drawn apart (design note "Pump gain slope on the extracted pump"), and read
+0.004 to 0.011 aF before. Magic finds no capacitance between any net of
 pfd or cp and vctrl, xlf_mr or xlf_mc; what the row sums comes from the
 resistor bodies of the twin-T, whose 25 MHz amplitude is under 2 mV. The
 filter's own wiring is large by comparison (cp_out to xlf_mc 2.4 fF, to

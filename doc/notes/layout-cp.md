@@ -201,17 +201,20 @@ its own and only supplies cp's schematic.
 
 | Corner | pumpgain_q0_abs_fc | pumpgain_slope_error_pct | pumpgain_flat_steps |
 |---|---|---|---|
-| ss_cold | 7.21 fC | 16.2 | 0 |
-| ff_cold | 1.84 fC | 12.9 | 0 |
-| ss_hot | 0.040 fC | 20.5 | 0 |
+| ss_cold | 7.20 fC | 11.1 | 0 |
+| ff_cold | 2.00 fC | 10.1 | 0 |
+| ss_hot | 0.297 fC | 14.3 | 0 |
 
-These figures come from `signoff run signoff/cp.toml` with the 40 um down
-cascodes (note "Pump source margin lost to narrow cascode fingers"), extracted
-pfd, cp and lf, and its verdict was SIGNOFF PASS. The slope error and the flat
-steps belong to the rows pump_gain_slope and pump_dead_zone of
-signoff/krespur.toml (at most 15% and 0, at ss_cold and ff_cold). The slope
-error at ss_cold is over its limit there and is listed in signoff/pending. The
-first drawing, with the 24 um cascodes, gave 6.49 fC and 14.0% at ss_cold with
+These figures come from `signoff run signoff/cp.toml` with the up and down
+control spines drawn apart (see Shielding), extracted pfd, cp and lf, and its
+verdict was SIGNOFF PASS. The slope error and the flat steps belong to the rows
+pump_gain_slope and pump_dead_zone of signoff/krespur.toml (at most 15% and 0,
+at ss_cold and ff_cold). This configuration simulates Magic's extraction with
+every finger as its own device, so its figures differ from those on the folded
+extraction by up to 0.5%. With the spines side by side the same run gave
+7.21 fC and 16.2% at ss_cold, 1.84 fC and 12.9% at ff_cold, and 0.040 fC and
+20.5% at ss_hot, with the 40 um down cascodes (note "Pump source margin lost
+to narrow cascode fingers"). The first drawing, with the 24 um cascodes, gave 6.49 fC and 14.0% at ss_cold with
 pfd and lf from their schematics, and 7.44 fC and 17.5% with them extracted.
 
 The rows of the cp bench (benches/cp.sp) read operating points through device
