@@ -116,9 +116,9 @@ The spines of the up controls (upb, up) and of the down controls (dnb, dn)
 keep the same 3 um from each other, each complement beside its own control,
 with en, enb and vrs between the two pairs. Side by side at 0.6 um pitch, in
 the order dnb, up, upb, dn, they coupled 1.93 fF from up to dnb and 2.04 fF
-from upb to dn, which raised the extracted pump gain slope error from 9.4% to
-16.2% at ss_cold (design note "Pump gain slope on the extracted pump"). Drawn
-apart, the four couplings between the paths total 0.34 fF.
+from upb to dn, and the extracted pump gain slope error at ss_cold was 16.2%.
+Drawn apart, the four couplings between the paths total 0.34 fF and the figure
+is 10.7% (design note "Pump gain slope on the extracted pump").
 
 In the extracted netlist out has no coupling capacitor to up, upb, dn, dnb,
 sup, sud, sdn or sdd, and hold has none.
