@@ -167,7 +167,7 @@ those readings.
      - The pump steered its current at the cascode's drain and was no longer the source-switched pump of the block list.
      - high
      - A source-switched pump with its switched nodes clamped while off and the matching area in unswitched devices.
-     - cp_systematic, cp_headroom, cp_mismatch and the pumpgain rows at their corners, with the attempts in the design note "Source-switched pump with clamped nodes", and cp_systematic_crossed at fast transistors, 1.08 V and 125 C, where the preset sink's leakage on hold had unbalanced the pump (design note "Pump balance at fast, hot, low-supply corners").
+     - cp_systematic, cp_headroom, cp_mismatch and the pumpgain rows at their corners, with the attempts in the design note "Source-switched pump with clamped nodes", and cp_systematic_crossed at fast transistors, 1.08 V and 125 C, where the preset sink's leakage on hold had unbalanced the pump (design note "Pump balance at fast, hot, low-supply corners"). On the extracted pump the slope error rose to 16.2% at ss_cold through coupling between the up and down control spines, which were drawn apart (design note "Pump gain slope on the extracted pump"). At the same crossing the down reference leaves saturation and pump_gain_slope_crossed stays open.
    * - L15
      - Two saturated devices and a switch do not fit in 0.3 V at ss_hot, so cp_headroom cannot be met by sizing.
      - high
@@ -192,4 +192,4 @@ those readings.
      - A shorter run reads a spur window that is still settling, 6 dB high at tt.
      - medium
      - The loop bench prints the 25, 50 and 75 MHz ripple over each half of its window, and a project row holds the halves within 1 dB.
-     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner. The loop's slowest pole sets the tail, so the filter moved to 90 pF and 6.8 kohm (0.37 us in place of 0.6 us at tt). spur_window_settled is still open at tt, where the loop starts 0.15 V above its locked vctrl and the remaining tail moves the 3 uV of 25 MHz ripple by 10.9 dB (design note "Loop filter set by its settling tail").
+     - The project rows spur_window_settled (at most 1 dB) and spur_window_locked on the loop bench, at every corner. The loop's slowest pole sets the tail, so the filter moved to 90 pF and 6.8 kohm (0.37 us in place of 0.6 us at tt). spur_window_settled stays unmet after three recorded attempts. The tail follows the preset's distance from the locked level, and a preset at each corner's own locked level settles ss_cold (0.38 dB) but leaves 2.36 dB at tt, where hold still ended preset 15 mV high, so the window needs a preset within about 5 mV or about 1.3 us more of the loop bench, which CI's time does not allow (design note "Loop filter set by its settling tail").

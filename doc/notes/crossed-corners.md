@@ -306,6 +306,14 @@ and the extraction adds about 3 uA to the up side's peak.
 At ss_cold_hv the slope averages 30.8 uA for negative offsets and peaks at
 34.1 uA at +170 ps.
 
+These runs are from before the pump's up and down control spines were drawn
+apart (design note "Pump gain slope on the extracted pump"). After that change
+the same crossing (`signoff sim signoff/krespur.toml pumpgain --corner ff_cold
+--at vdd=1.08 --at temp=125`, extracted pfd, cp and lf) gives 19.4% with no
+flat step and 1.56 fC at zero offset, so the reference's excess still fails
+the row there. The case is kept as the project row pump_gain_slope_crossed,
+listed in signoff/pending.
+
 ### Pump reference at ff, 1.08 V and 125 C
 
 The operating points below come from a scratch deck outside the project

@@ -95,3 +95,51 @@ example a preset tap chosen with the band word from the same VCO runs that
 choose the band, so that the acquisition and its tail start small. That is a
 change of the pump's preset and of the top level's ports, and it is the next
 step for this row.
+
+## Preset at the locked level
+
+The window's tail follows the preset's error, so the best that any preset can
+do was measured with a preset at each corner's own locked level. For one run
+at tt and one at ss_cold the divider of the preset reference (xrtop, xrbot)
+was given the ratio of that corner's locked vctrl to vdd from the run of
+800e6fe (0.307 at tt, 0.419 at ss_cold, against 0.435), in a copy of the tree
+of 4cb6ab3 with the schematic and the folded extraction edited to match. The loop bench ran on the
+extracted core at each corner (`signoff sim signoff/krespur.toml loop
+--corner CORNER` in that copy, VCO and prescaler from their schematics).
+
+| Figure | tt, 0.435 (800e6fe) | tt, 0.307 | ss_cold, 0.435 (800e6fe) | ss_cold, 0.419 |
+|---|---|---|---|---|
+| Preset level less the locked vctrl | +0.15 V | +15 mV | +18 mV | -2 mV |
+| Lock time | 2.45 us | 1.55 us | 1.76 us | 0.92 us |
+| Peak after enable | 945.7 MHz | 810.9 MHz | 806.0 MHz | 802.5 MHz |
+| Halves at 25, 50 and 75 MHz | 8.97 dB worst | 2.36, 0.67, 0.53 dB | 3.02 dB worst | 0.38, 0.24, 0.26 dB |
+| 25 MHz ripple on vctrl | | 1.50 uV | | 18.8 uV |
+| Reference spur | -83.2 dBc | -91.3 dBc | -69.9 dBc | -71.3 dBc |
+
+The preset level is the divider's ratio times vdd for the runs of 800e6fe and hold
+as read at 0.40 us, the end of preset, in the two new runs.
+
+At ss_cold the window settles once hold ends preset within a few millivolts
+of its locked level. At tt it does not, because the preset still ends 15 mV
+high and the notch leaves only 1.5 uV of 25 MHz ripple on vctrl, so a
+decaying excess of 40 ps in the dn pulse at 2.6 us still moves the 25 MHz
+halves by 2.4 dB. Both runs put the preset accuracy that settles the window
+at about 5 mV. The locked level spans 0.37 to 0.62 V over the corners at
+N = 32 (0.307 to 0.469 of vdd) and moves with N, so no preset that is set
+without a frequency measurement comes near 5 mV. A fixed divider ratio leaves
+up to 0.15 V, and a tap chosen with the band word still leaves the spread of
+one band over the corners.
+
+## Out of reach in this loop
+
+Three attempts are recorded: the filter chosen for its tail (above), a stop
+at 4.0 us (design note "Loop bench over its time limit", halves 2.4 dB at
+ss_hot) and the preset at the locked level (above). A stop that lets the
+tail decay at tt needs about 1.3 us more of the loop bench, about 35 minutes a
+corner, which CI's time does not allow. spur_window_settled therefore stays
+unmet with its best figure. What would settle it is an acquisition that
+brings the filter's capacitor to its locked level by measurement rather than
+by a preset, for example a wider loop bandwidth (a larger pump current and a
+smaller resistor) for the first microsecond after preset, switched back
+while the pump is idle. That changes the pump and the filter and belongs to
+the loop's next design.
