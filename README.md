@@ -36,7 +36,8 @@ four corners is given for each. The model rows are estimates from .noise.
 | Pump current for out +-40 mV | at most 2% | 1.65% (ss_hot) | 1.68% (ss_hot) | cp bench |
 | Pump stack headroom | at least 0 mV | -121.7 mV (ss_hot), open | -116.6 mV (ss_hot), open | cp bench |
 | Charge at zero offset | at most 10 fC | 7.3 fC (ss_cold) | 7.3 fC (ss_cold) | pumpgain bench |
-| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 16.2% (ss_cold), mended since (see Layout) | pumpgain bench |
+| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 10.7% (ss_cold), run of d481cec | pumpgain bench |
+| Pump gain slope error, ff at 1.08 V and 125 C | at most 15% | 16.7% (`signoff sim`, 4cb6ab3) | 19.4%, run of d481cec, open | pumpgain bench |
 | Core coupling into vctrl and the twin-T | at most 100 aF | | 0.011 aF (ss_hot) | coupling bench, core configuration |
 | Replica loop phase margin | at least 60 deg | 70.8 deg (ff_cold) | 71.5 deg (ff_cold), cp_core schematic | replica bench |
 | Phase margin at N = 24 | at least 45 deg | 50.3 deg (tt) | 50.2 deg (tt) | model bench |
@@ -74,7 +75,7 @@ The loop filter, 6.8 kohm and 90 pF with the twin-T, was chosen for the tail
 with which the loop settles (design note "Loop filter set by its settling
 tail"). At tt the loop starts 0.15 V above its locked vctrl, because 800 MHz
 lies low in band 2, so it overshoots to 946 MHz and its spur window is still
-settling at 3.6 us (loop bench, extracted core, run of 800e6fe). The pump's stack headroom is out of reach at ss_hot, where
+settling at 3.6 us (loop bench, extracted core, run of 800e6fe). A preset at each corner's own locked level settles the window at ss_cold (0.38 dB) but still leaves 2.36 dB at tt, where hold ended preset 15 mV high, so the window needs a preset within about 5 mV and spur_window_settled stays unmet in this loop (loop bench on the extracted core of 4cb6ab3 with the preset divider edited, design note "Loop filter set by its settling tail"). In the `.ci/run` of d481cec the same tail put 1.40 uV at 12.5 MHz on vctrl at tt, 8.70 dB under the 3.8 uV at 25 MHz, so spur_floor is open there too. The pump's stack headroom is out of reach at ss_hot, where
 two devices at Vdsat and a switch do not fit in 0.3 V, and its output current
 is held instead.
 
