@@ -172,3 +172,19 @@ and notch). In the block configurations pumpgain took 15 to 17 minutes a
 corner beside the main run, coupling 3 to 4, pfdhold 2 and notch under 1. That
 run failed only on pending rows that no longer failed, which were then taken
 out of signoff/pending; the README has its figures.
+
+## A loaded CI run
+
+The `.ci/run` of commit d481cec ran from 14:03 to 15:56 (113 minutes) while
+the machine also carried other simulations: pump and core sign-off runs for
+its first ten minutes, and from about 14:35 to 15:15 a divider flow and a
+whole `signoff run` of another tree, stopped after about ten minutes. The
+loop bench took 108 minutes at tt, 94 at ss_hot and 97 at ss_cold, about 20%
+longer than in the run of 800e6fe, and at ff_cold it ran past its limit of
+110 minutes and was stopped, so every loop row there had no figure. The
+bench's limit leaves only about 20 minutes over its quiet-machine time, so a
+CI run must have the machine to itself. Its other benches took model 22 to
+24 minutes, tune 6 to 10, cp with its 30 samples 2 to 9, pumpgain 7 to 9,
+pfdhold about 1, and replica, vtoi and notch about 1 minute or less a corner;
+in the block configurations pumpgain took 19 to 22 minutes a corner, coupling
+6 and pfdhold 3.5.

@@ -143,3 +143,14 @@ by a preset, for example a wider loop bandwidth (a larger pump current and a
 smaller resistor) for the first microsecond after preset, switched back
 while the pump is idle. That changes the pump and the filter and belongs to
 the loop's next design.
+
+## Floor at tt
+
+In the `.ci/run` of d481cec the loop at tt printed 3.8 uV at 25 MHz and
+1.40 uV at 12.5 MHz on vctrl, a floor margin of 8.70 dB against the 10 dB of
+spur_floor (13.4 dB in the run of 800e6fe). The window's halves differed by
+8.89 dB in the same run, and the run with the preset at tt's locked level
+printed 0.43 uV at 12.5 MHz, so the 12.5 MHz figure at tt carries the
+decaying tail as well as the transient's numerical floor. The spur is then
+printed as the bound that the floor sets (-81.85 dBc). spur_floor stays open
+at tt with spur_window_settled.
