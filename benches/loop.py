@@ -21,6 +21,9 @@ BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
 INTEGRATION = "gear"
+# the four corners run side by side, so each loop run takes a quarter of the cores for the
+# PSP evaluation; with fewer than eight it stays on one thread
+THREADS = max(1, len(os.sched_getaffinity(0)) // 4)
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -122,6 +125,7 @@ cload clk 0 100f
 
 
 WAVEFORMS = f""".control
+set num_threads={THREADS}
 set wr_singlescale
 set wr_vecnames
 save {' '.join(SAVED)}
@@ -134,6 +138,7 @@ def interval_control(start, stop):
     """Transient analysis time and time points at start and at the end of the run."""
     # rusage reports the analysis time only for a tran started from the control section
     return f""".control
+set num_threads={THREADS}
 save v(clk)
 stop when time = {start}
 tran 20p {stop} 0 20p uic

@@ -137,7 +137,8 @@ the top), plotted by tools/plots.py (`make plots`) from build/layout/core.gds.
 
 ## Setup and test
 
-The machine needs ngspice 45, Verilator, the IHP SG13G2 PDK in `$PDK_ROOT` and
+The machine needs ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT` and
 the `signoff` command. `signoff` is the project's sign-off tool and is not part
 of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in
@@ -156,5 +157,8 @@ folded` extracts each with `signoff extract` and folds its gate fingers.
 `signoff run` on each drawn block's own configuration (signoff/pfd.toml,
 signoff/cp.toml, signoff/lf.toml and signoff/core.toml: DRC, LVS, extraction
 and one row on the block, with the core's planted layout fault) side by side
-with signoff/krespur.toml, whose verdict comes last. `make relock` runs the relock transients at tt, which are
+with signoff/krespur.toml, whose verdict comes last. That configuration also
+runs the divider's self-checking bench in Icarus and Verilator, its reset test
+in Icarus, and the divider through the PDK's stock OpenROAD flow
+(benches/flow.py, design note "Divider bench, reset test and flow"). `make relock` runs the relock transients at tt, which are
 too long for CI, and writes its results to the page "Relock at tt" in doc/.

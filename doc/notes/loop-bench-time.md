@@ -188,3 +188,18 @@ CI run must have the machine to itself. Its other benches took model 22 to
 pfdhold about 1, and replica, vtoi and notch about 1 minute or less a corner;
 in the block configurations pumpgain took 19 to 22 minutes a corner, coupling
 6 and pfdhold 3.5.
+
+## Threads in the loop runs
+
+ngspice evaluates the PSP instances over OpenMP threads. A 60 ns slice of the
+loop at tt (band 1, extracted core) took 49 s on one thread, 32 s on two and
+25 s on four, with the same 4,450 time points. Four two-thread runs side by
+side on the eight cores took 32 s each. Beside four more single-thread runs,
+so that twelve threads shared eight cores, they took 68 to 79 s, slower than
+one thread, because the threads spin at each barrier; with GOMP_SPINCOUNT
+lowered to 100 they took 54 s, but 45 s alone, so the default was kept.
+
+The loop deck therefore sets num_threads to a quarter of the cores that the
+process may use, at least one. In a CI run the four corners share the machine
+with the other benches for the first half hour and run alone after that. On a
+machine with two cores each loop run stays on one thread.
