@@ -61,7 +61,10 @@ def main():
         home, kit = platform()
         flow = ["make", "-C", str(home), f"DESIGN_CONFIG={DESIGN / 'config.mk'}", f"WORK_HOME={work}",
                 f"KRESPUR_ROOT={ROOT}", "NUM_CORES=1"]
-        call(flow, work / "make.log", FLOW_TIMEOUT_S)
+        # make test's job server would reach the flow through MAKEFLAGS, and the flow's own
+        # makefile then races on its floorplan files
+        quiet = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        call(flow, work / "make.log", FLOW_TIMEOUT_S, quiet)
 
         results = work / "results/ihp-sg13g2/divider/base"
         route_log = work / "logs/ihp-sg13g2/divider/base/5_2_route.log"

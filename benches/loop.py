@@ -1,5 +1,6 @@
 """Whole-loop transient from cold start, with the band chosen from short VCO runs at the same corner."""
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import sys
@@ -21,9 +22,7 @@ BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
 INTEGRATION = "gear"
-# the four corners run side by side, so each loop run takes a quarter of the cores for the
-# PSP evaluation; with fewer than eight it stays on one thread
-THREADS = max(1, len(os.sched_getaffinity(0)) // 4)
+BAND_WORKERS = 4
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -80,12 +79,15 @@ wrdata {name}.txt v(clk)
 
 
 def band_table(includes, folder, vdd):
-    table = {}
-    for band in range(4):
-        table[band] = tuple(vco_frequency(includes, folder, band, volts, vdd, f"band{band}_{int(volts * 1000)}")
-                            for volts in BAND_VOLTS)
-        print(f"band{band}_f030_mhz = {table[band][0] / 1e6:.2f}")
-        print(f"band{band}_f075_mhz = {table[band][1] / 1e6:.2f}")
+    # the eight runs lie on the loop's path at the start of CI, so they run four at a time
+    runs = [(band, volts) for band in range(4) for volts in BAND_VOLTS]
+    with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
+        freqs = list(pool.map(lambda run: vco_frequency(includes, folder, run[0], run[1], vdd,
+                                                        f"band{run[0]}_{int(run[1] * 1000)}"), runs))
+    table = {band: (freqs[2 * band], freqs[2 * band + 1]) for band in range(4)}
+    for band, (low, high) in table.items():
+        print(f"band{band}_f030_mhz = {low / 1e6:.2f}")
+        print(f"band{band}_f075_mhz = {high / 1e6:.2f}")
     return table
 
 
@@ -125,7 +127,6 @@ cload clk 0 100f
 
 
 WAVEFORMS = f""".control
-set num_threads={THREADS}
 set wr_singlescale
 set wr_vecnames
 save {' '.join(SAVED)}
@@ -138,7 +139,6 @@ def interval_control(start, stop):
     """Transient analysis time and time points at start and at the end of the run."""
     # rusage reports the analysis time only for a tran started from the control section
     return f""".control
-set num_threads={THREADS}
 save v(clk)
 stop when time = {start}
 tran 20p {stop} 0 20p uic

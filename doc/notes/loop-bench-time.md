@@ -197,9 +197,17 @@ loop at tt (band 1, extracted core) took 49 s on one thread, 32 s on two and
 side on the eight cores took 32 s each. Beside four more single-thread runs,
 so that twelve threads shared eight cores, they took 68 to 79 s, slower than
 one thread, because the threads spin at each barrier; with GOMP_SPINCOUNT
-lowered to 100 they took 54 s, but 45 s alone, so the default was kept.
+lowered to 100 they took 54 s, but 45 s alone.
 
-The loop deck therefore sets num_threads to a quarter of the cores that the
-process may use, at least one. In a CI run the four corners share the machine
-with the other benches for the first half hour and run alone after that. On a
-machine with two cores each loop run stays on one thread.
+The `.ci/run` of commit 30de99b ran the loop on two threads a corner. For its
+first hour the machine carried a load of 12 to 20, from the four block
+configurations and the other benches, and the loop bench took 103 minutes at
+tt, 95 at ss_hot, 97 at ss_cold and 102 at ff_cold, longer than on one
+thread in the run of 800e6fe. Its band table alone took 11 to 13 minutes. The
+loop's figures equalled those of the run of d481cec to the printed digit.
+
+The loop runs are back on one thread. The eight band runs now run four at a
+time (about one minute at tt on a quiet machine), and the block
+configurations run under `nice -n 10`, so that the whole design's benches,
+whose loop is the longest path, keep the cores while the block rows finish in
+the gaps.
