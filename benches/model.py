@@ -33,7 +33,7 @@ FIT_TOLERANCE = 0.25
 LOCK_TOLERANCE = 2e-4
 LOCK_STEPS = 6
 DUTY_STOP = 160e-9
-JOBS = 1
+JOBS = 2
 
 
 def includes():
@@ -195,18 +195,6 @@ def duty(folder, vdd):
 
 
 # vco: band, lock point, gain
-
-def band_table(folder, vdd):
-    tasks = [(band, volts) for band in range(4) for volts in loop.BAND_VOLTS]
-    with ThreadPoolExecutor(JOBS) as pool:
-        freqs = list(pool.map(lambda task: loop.vco_frequency(
-            loop.signoff_includes(), folder, task[0], task[1], vdd, f"band{task[0]}_{int(task[1] * 1000)}"), tasks))
-    table = {band: (freqs[2 * band], freqs[2 * band + 1]) for band in range(4)}
-    for band, (low, high) in table.items():
-        print(f"band{band}_f030_mhz = {low / 1e6:.2f}")
-        print(f"band{band}_f075_mhz = {high / 1e6:.2f}")
-    return table
-
 
 def locked_vctrl(folder, vdd, band, limits, target):
     """vctrl at which the band runs at target, by secant steps from the band's ends."""
@@ -454,11 +442,12 @@ def main():
     record.update(pump=parts["pump"], pulse=widths, icp=icp)
 
     # vco per N
-    table = band_table(folder / "bands", vdd)
+    table = loop.band_table(loop.signoff_includes(), folder / "bands", vdd)
     stage, stages = ring_stage()
     record["divides"] = {}
-    results = []
-    for divide in DIVIDES:
+    impedance = lambda f: loopmodel.interpolate_complex(lf["frequency"], lf["z"], f)  # noqa: E731
+
+    def at_divide(divide):
         target = divide * FREF
         band = measure.choose_band(table, target)
         if band is None:
@@ -471,13 +460,18 @@ def main():
         for name in ("vtoi", "ring"):
             if at_n[name][2] > FIT_TOLERANCE:
                 raise ValueError(f"N = {divide}: {name} noise departs {at_n[name][2]:.0%} from k0 + k1/f")
-
-        impedance = lambda f: loopmodel.interpolate_complex(lf["frequency"], lf["z"], f)  # noqa: E731
         model = loopmodel.Loop(icp=icp, kvco=kvco, divide=divide, impedance=impedance)
-        result = loopmodel.evaluate(model, sources(parts, widths, lf, at_n))
+        return at_n, loopmodel.evaluate(model, sources(parts, widths, lf, at_n))
+
+    # the three divide words are independent, so their VCO runs go side by side
+    with ThreadPoolExecutor(len(DIVIDES)) as pool:
+        found = list(pool.map(at_divide, DIVIDES))
+
+    results = []
+    for divide, (at_n, result) in zip(DIVIDES, found):
         results.append(result)
         record["divides"][divide] = at_n
-
+        band, vctrl, kvco, target = at_n["band"], at_n["vctrl"], at_n["kvco"], at_n["carrier"]
         ring = loopmodel.ring_phase_noise(np.array([1e6]), target, at_n["ring"][0], at_n["ring"][1],
                                           at_n["istage"], stages)
         tag = f"n{divide}"

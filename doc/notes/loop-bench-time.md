@@ -211,3 +211,14 @@ time (about one minute at tt on a quiet machine), and the block
 configurations run under `nice -n 10`, so that the whole design's benches,
 whose loop is the longest path, keep the cores while the block rows finish in
 the gaps.
+
+## Model bench runs side by side
+
+The model bench ran its 25 VCO runs one after another and took 28 to 30
+minutes a corner in the `.ci/run` of 30de99b. It now shares the loop bench's
+band table (four runs at a time), runs its three divide words side by side and
+the two gain runs of each side by side. At tt on a machine that carried three
+other simulations it took 3.5 minutes (11 minutes of CPU), and every figure it
+printed equalled that of the CI run (`signoff sim signoff/krespur.toml model
+--corner tt`). A planted fault aimed at the model bench then costs a few
+minutes a corner after the loop bench has ended.
