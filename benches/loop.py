@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from krespur import measure, ngspice, raw  # noqa: E402
+from krespur.loopmodel import spur_dbc  # noqa: E402
 
 FREF = 25e6
 TARGET_N = 32
@@ -247,8 +248,8 @@ def main():
     # spur figure is then an upper bound; the spur_floor row carries the miss.
     resolved = floor_margin >= FLOOR_MARGIN_DB
     ripple = result["a1"] if resolved else result["floor"] * 10 ** (FLOOR_MARGIN_DB / 20)
-    spur = measure.spur_dbc(gain, ripple, FREF)
-    harmonic_spurs = [measure.spur_dbc(gain, result[f"a{k}"], k * FREF) for k in HARMONICS[1:]]
+    spur = spur_dbc(gain, ripple, FREF)
+    harmonic_spurs = [spur_dbc(gain, result[f"a{k}"], k * FREF) for k in HARMONICS[1:]]
     settle = max(abs(result[f"halves{k}"]) for k in HARMONICS)
 
     print(f"lock_time_us = {result['lock'] * 1e6:.4f}")

@@ -44,6 +44,28 @@ def jitter_s(freq, s_phi, carrier):
     return rms_phase(freq, s_phi) / (2 * math.pi * carrier)
 
 
+def power_law(freq, k0=0.0, k1=0.0, k2=0.0, k3=0.0, k4=0.0):
+    """S_phi = k0 + k1/f + k2/f^2 + k3/f^3 + k4/f^4, white phase to random-walk FM (Drucker, "Model PLL
+    Dynamics and Phase-Noise Performance, Part 2", equation 13)."""
+    terms = np.array([k0, k1, k2, k3, k4], dtype=float)
+    if not np.isfinite(terms).all() or (terms < 0).any():
+        raise ValueError(f"power-law terms must be finite and non-negative, got {terms}")
+    freq = np.asarray(freq, dtype=float)
+    if not np.isfinite(freq).all() or (freq <= 0).any():
+        raise ValueError("offsets must be finite and positive")
+    return sum(k / freq ** n for n, k in enumerate(terms))
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, offset_hz):
+    """Sideband of a control-line tone of peak amplitude A at offset f_m, beta / 2 with beta = Kvco A / f_m
+    (Drucker, "Model PLL Dynamics and Phase-Noise Performance, Part 2", equations 8 to 10)."""
+    values = np.array([kvco_hz_per_v, amplitude_v, offset_hz], dtype=float)
+    if not np.isfinite(values).all() or (values <= 0).any():
+        raise ValueError(f"Kvco, amplitude and offset must be finite and positive, got {values}")
+    kvco_hz_per_v, amplitude_v, offset_hz = values
+    return float(20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * offset_hz)))
+
+
 # filter
 
 class Network:
@@ -152,6 +174,30 @@ class Filter:
 
     def noise(self, freq, temp_k):
         return self.network().resistor_noise(freq, "out", temp_k)
+
+
+def lpf_impedance(freq, r, c):
+    """F(s) = (1 + sCR) / (sC), the series RC alone; freq may be complex, s / (2 pi j)."""
+    s = 2j * np.pi * np.asarray(freq)
+    return (1 + s * c * r) / (s * c)
+
+
+def notch_lpf_impedance(freq, r, c, rn, cn):
+    """F_N(s), pump current to the output of the series RC followed by an unloaded twin-T (Rn, Rn, Rn/2
+    and Cn, Cn, 2Cn):
+
+        F_N(s) = (1 + sCR)(1 + s^2 Cn^2 Rn^2) / (s [C Cn^2 Rn (Rn + 4R) s^2 + 4 Cn (CR + CRn + Cn Rn) s + C + 4 Cn])
+
+    It is solved from the node equations of Sumi, Obote and Tsukutani, "A Study on the PLL Frequency
+    Synthesizer with Notch Filter for the Purpose of Suppressing Spurious Radiation", section 3-1
+    (equations 6 to 19), because its equation 21 is not legible as printed. Equation 12 there reads
+    I2 + I4, whereas the matrix of equation 19 and the circuit have I2 - I4 through 2Cn; the matrix is
+    the one solved. freq may be complex, s / (2 pi j).
+    """
+    s = 2j * np.pi * np.asarray(freq)
+    numerator = (1 + s * c * r) * (1 + (s * cn * rn) ** 2)
+    quadratic = c * cn ** 2 * rn * (rn + 4 * r) * s ** 2 + 4 * cn * (c * r + c * rn + cn * rn) * s + c + 4 * cn
+    return numerator / (s * quadratic)
 
 
 def interpolate_complex(freq, values, at):
@@ -422,9 +468,9 @@ def design_results(record, design, vtoi_scale=1.0):
     results = []
     for divide, at_n in sorted(record["divides"].items(), key=lambda item: int(item[0])):
         sources = Sources(
-            pump=lambda f: pump_white + pump_flicker / f,
+            pump=lambda f: power_law(f, pump_white, pump_flicker),
             vctrl={"filter": lambda f: np.interp(f, grid, filter_noise),
-                   "vtoi": lambda f, k=at_n["vtoi"]: vtoi_scale * (k[0] + k[1] / f)},
+                   "vtoi": lambda f, k=at_n["vtoi"]: vtoi_scale * power_law(f, k[0], k[1])},
             vco=lambda f, n=at_n: ring_phase_noise(f, n["carrier"], n["ring"][0], n["ring"][1],
                                                    n["istage"], n["stages"]))
         loop = design_loop(record, design, divide)

@@ -106,7 +106,7 @@ def freq_error_pct(times, freqs, target, start):
     return abs(freq_error_signed_pct(times, freqs, target, start))
 
 
-# ripple and spur
+# ripple
 
 def tone_amplitude(t, v, freq, t_start, t_stop, points_per_period=64):
     """Peak amplitude at freq over [t_start, t_stop], Hann-windowed."""
@@ -133,14 +133,6 @@ def tone_amplitude(t, v, freq, t_start, t_stop, points_per_period=64):
     samples = samples - np.sum(window * samples) / np.sum(window)
     phasor = np.sum(window * samples * np.exp(-2j * np.pi * freq * (grid - t_start)))
     return float(2 * abs(phasor) / np.sum(window))
-
-
-def spur_dbc(kvco_hz_per_v, amplitude_v, offset_hz):
-    """Sideband of a control-line tone at offset_hz, beta / 2 with beta = Kvco A / f."""
-    kvco_hz_per_v = _positive(kvco_hz_per_v, "kvco")
-    amplitude_v = _positive(amplitude_v, "amplitude")
-    offset_hz = _positive(offset_hz, "offset")
-    return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * offset_hz))
 
 
 def half_window_change_db(t, v, freq, t_start, t_stop):

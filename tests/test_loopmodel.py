@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import cumulative_trapezoid
 
 from krespur import loopmodel, noise
 
@@ -46,6 +47,82 @@ def test_flat_floor_integrates_to_closed_form():
     carrier = 800e6
     assert loopmodel.jitter_s(freq, s_phi, carrier) == pytest.approx(
         math.sqrt(2e-11 * (high - low)) / (2 * math.pi * carrier), rel=1e-9)
+
+
+def power_law_db(offset, **terms):
+    return 10 * math.log10(loopmodel.power_law(np.array([offset]), **terms)[0])
+
+
+# Drucker, "Model PLL Dynamics and Phase-Noise Performance, Part 2", sidebar "Noise Equations for Noise
+# Sources": its VCO, main divider and reference, in dB of the double-sideband S_phi
+ARTICLE_VCO = {"k0": 10 ** -15.5, "k2": 10 ** -3, "k3": 10 ** 0.7}
+ARTICLE_DIVIDER = {"k0": 10 ** -15.5, "k1": 10 ** -12.5}
+ARTICLE_REFERENCE = {"k0": 10 ** -15.8, "k1": 10 ** -12.7, "k2": 10 ** -9.85, "k3": 10 ** -7.82}
+
+
+@pytest.mark.parametrize("terms, offset, expected", [
+    (ARTICLE_VCO, 1e3, -82.21), (ARTICLE_VCO, 5e3, -100.964), (ARTICLE_VCO, 10e3, -108.236),
+    (ARTICLE_VCO, 10e6, -154.865), (ARTICLE_DIVIDER, 1e3, -151.99), (ARTICLE_DIVIDER, 10e6, -155.0),
+    (ARTICLE_REFERENCE, 10, -107.807), (ARTICLE_REFERENCE, 100, -135.029), (ARTICLE_REFERENCE, 1e3, -152.887),
+    (ARTICLE_REFERENCE, 10e3, -157.45)])
+def test_power_law_sums_of_the_article(terms, offset, expected):
+    assert power_law_db(offset, **terms) == pytest.approx(expected, abs=0.005)
+
+
+def test_power_law_in_dbc_per_hz_is_single_sideband():
+    s_phi = loopmodel.power_law(np.array([10e3]), **ARTICLE_VCO)
+    assert loopmodel.dbc_per_hz(s_phi)[0] == pytest.approx(-108.236 - 10 * math.log10(2), abs=0.005)
+
+
+@pytest.mark.parametrize("terms", [{"k1": -1e-12}, {"k0": float("nan")}])
+def test_power_law_refuses_bad_terms(terms):
+    with pytest.raises(ValueError):
+        loopmodel.power_law(np.array([1e3]), **terms)
+
+
+# spur
+
+@pytest.mark.parametrize("amplitude", [100e-6, 1e-3])
+@pytest.mark.parametrize("phase_sign", [1, -1])
+@pytest.mark.parametrize("carrier_sign", [1, -1])
+def test_spur_of_a_modulated_carrier(amplitude, phase_sign, carrier_sign):
+    kvco, offset, carrier = 1e9, 25e6, 200e6
+    rate, count = 2e9, 8000
+    t = np.arange(count) / rate
+    ripple = amplitude * np.cos(2 * np.pi * offset * t)
+
+    # the VCO's phase is the running integral of Kvco v, written as +-beta sin and as e^(+-j)
+    excess = 2 * np.pi * kvco * cumulative_trapezoid(ripple, t, initial=0)
+    wave = np.exp(carrier_sign * 1j * (2 * np.pi * carrier * t + phase_sign * excess))
+    spectrum = np.abs(np.fft.fft(wave))
+    bins = np.fft.fftfreq(count, 1 / rate)
+
+    def level(freq):
+        return spectrum[np.argmin(np.abs(bins - freq))]
+
+    center = carrier_sign * carrier
+    expected = loopmodel.spur_dbc(kvco, amplitude, offset)
+    for sideband in (center - offset, center + offset):
+        assert 20 * math.log10(level(sideband) / level(center)) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_known_value():
+    assert loopmodel.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(20 * math.log10(2e-3), abs=1e-9)
+    assert loopmodel.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(-53.979, abs=1e-3)
+    step = loopmodel.spur_dbc(1e9, 200e-6, 25e6) - loopmodel.spur_dbc(1e9, 100e-6, 25e6)
+    assert step == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_spur_at_harmonic_offset():
+    # the same ripple at 50 MHz gives half the modulation index of 25 MHz
+    fundamental = loopmodel.spur_dbc(1e9, 100e-6, 25e6)
+    assert loopmodel.spur_dbc(1e9, 100e-6, 50e6) == pytest.approx(fundamental - 6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("args", [(0, 1e-4, 25e6), (1e9, 0, 25e6), (1e9, -1e-4, 25e6), (1e9, 1e-4, float("nan"))])
+def test_garbled_spur_input(args):
+    with pytest.raises(ValueError):
+        loopmodel.spur_dbc(*args)
 
 
 # sampling delay
@@ -206,3 +283,65 @@ def test_ring_branches_weigh_each_branch_by_its_own_current():
 def test_ring_branches_refuse_a_dead_branch():
     with pytest.raises(ValueError):
         loopmodel.ring_branches([(1e-22, 0.0, 300e-6), (1e-22, 0.0, 0.0)])
+
+
+# twin-T after the series RC
+
+def paper_matrix_impedance(freq, r, c, rn, cn):
+    """F_N = Vo / Ie from the matrix of the notch paper's equation 19, solved numerically at each point."""
+    values = []
+    for f in np.atleast_1d(freq):
+        s = 2j * np.pi * f
+        a, b, z = r + 1 / (s * c), rn, 1 / (s * cn)
+        matrix = np.array([[a, -b, 0, -b], [a, 0, -z, z], [-a, 0, z + b / 2, b / 2], [-a, b + z / 2, 0, -z / 2]])
+        currents = np.linalg.solve(matrix, np.array([1, 1, 0, 0], dtype=complex))
+        values.append(1 / currents[:3].sum())
+    return np.array(values)
+
+
+# Sumi, Obote and Tsukutani, "A Study on the PLL Frequency Synthesizer with Notch Filter for the Purpose of
+# Suppressing Spurious Radiation", Table 1: Rn 1 kohm, Cn 15.9 pF, Kp 127.324 uA/rad,
+# Kvco 62.83 Mrad/s/V, D 5. The model's Icp Kvco (A, Hz/V) is Kp Kvco (A/rad, rad/s/V).
+PAPER_RN, PAPER_CN = 1e3, 15.9e-12
+PAPER_LOOP = {"icp": 2 * math.pi * 127.324e-6, "kvco": 62.83185307e6 / (2 * math.pi), "divide": 5, "delay": 0.0}
+CHECKED = np.array([1e4, 1e5, 1e6, 5e6, 9.9e6, 10.1e6, 30e6, 100e6])
+
+
+@pytest.mark.parametrize("r, c, rn, cn", [(3e3, 700e-12, PAPER_RN, PAPER_CN), (6.8e3, 90e-12, 8.49e3, 0.75e-12)])
+def test_notch_lpf_against_the_nodal_filter(r, c, rn, cn):
+    nodal = loopmodel.Filter(r=r, c=c, rn=rn, cn=cn, vco_cap=0.0, wires={}).impedance(CHECKED)
+    closed = loopmodel.notch_lpf_impedance(CHECKED, r, c, rn, cn)
+    assert np.allclose(closed, nodal, rtol=1e-9, atol=0)
+    assert np.allclose(closed, paper_matrix_impedance(CHECKED, r, c, rn, cn), rtol=1e-9, atol=0)
+
+
+def test_notch_lpf_limits():
+    r, c, rn, cn = 6.8e3, 90e-12, 8.49e3, 0.75e-12
+    null = 1 / (2 * math.pi * rn * cn)
+    assert abs(loopmodel.notch_lpf_impedance(null, r, c, rn, cn)) < 1e-9
+    # far below the null the twin-T's input adds 4 Cn to C
+    low = loopmodel.notch_lpf_impedance(100.0, r, c, rn, cn)
+    assert abs(low) == pytest.approx(1 / (2 * math.pi * 100 * (c + 4 * cn)), rel=1e-4)
+    assert loopmodel.lpf_impedance(100.0, r, c) == pytest.approx(r + 1 / (2j * math.pi * 100 * c), rel=1e-12)
+
+
+@pytest.mark.parametrize("c, low, high", [(700e-12, 80, 85), (2.8e-9, 85, 90)])
+def test_paper_margin_without_notch(c, low, high):
+    loop = loopmodel.Loop(impedance=lambda f: loopmodel.lpf_impedance(f, 3e3, c), **PAPER_LOOP)
+    assert low <= loop.phase_margin_deg() <= high
+
+
+@pytest.mark.parametrize("c, low, high", [(700e-12, 40, 45), (2.8e-9, 45, 50)])
+def test_paper_margin_with_notch(c, low, high):
+    loop = loopmodel.Loop(impedance=lambda f: loopmodel.notch_lpf_impedance(f, 3e3, c, PAPER_RN, PAPER_CN),
+                          **PAPER_LOOP)
+    assert low <= loop.phase_margin_deg() <= high
+
+
+def test_paper_table_puts_the_null_at_10_mhz():
+    # Table 1 states a 1 MHz null, but its Rn and Cn give 10 MHz. Its figures need the values as printed:
+    # Cn of 159 pF, for a 1 MHz null, leaves the same loop almost no margin.
+    assert 1 / (2 * math.pi * PAPER_RN * PAPER_CN) == pytest.approx(10.01e6, rel=1e-3)
+    loop = loopmodel.Loop(impedance=lambda f: loopmodel.notch_lpf_impedance(f, 3e3, 700e-12, PAPER_RN, 10 * PAPER_CN),
+                          **PAPER_LOOP)
+    assert loop.phase_margin_deg() < 10

@@ -58,7 +58,7 @@ def test_freq_error_sign():
         measure.freq_error_pct(times, freqs, 800e6, 5e-6)
 
 
-# ripple and spur
+# ripple
 
 def test_tone_of_50uv_on_half_volt():
     t = uneven_time(3e-6, 60000)
@@ -78,19 +78,6 @@ def test_tone_window_rules():
         measure.tone_amplitude(t, v, 25e6, 2e-6, 2.99e-6)
     with pytest.raises(ValueError):
         measure.tone_amplitude(t, v, 25e6, 2e-6, 1e-6)
-
-
-def test_spur_known_value():
-    assert measure.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(20 * math.log10(2e-3), abs=1e-9)
-    assert measure.spur_dbc(1e9, 100e-6, 25e6) == pytest.approx(-53.979, abs=1e-3)
-    step = measure.spur_dbc(1e9, 200e-6, 25e6) - measure.spur_dbc(1e9, 100e-6, 25e6)
-    assert step == pytest.approx(6.0206, abs=1e-4)
-
-
-def test_spur_at_harmonic_offset():
-    # the same ripple at 50 MHz gives half the modulation index of 25 MHz
-    fundamental = measure.spur_dbc(1e9, 100e-6, 25e6)
-    assert measure.spur_dbc(1e9, 100e-6, 50e6) == pytest.approx(fundamental - 6.0206, abs=1e-4)
 
 
 def test_halves_of_a_decaying_tone():
@@ -220,9 +207,3 @@ def test_too_few_edges():
         measure.lock_time([], [], 800e6, 1e-3)
     with pytest.raises(ValueError):
         measure.freq_error_pct([1e-6], [800e6], 800e6, 0.5e-6)
-
-
-@pytest.mark.parametrize("args", [(0, 1e-4, 25e6), (1e9, 0, 25e6), (1e9, -1e-4, 25e6), (1e9, 1e-4, float("nan"))])
-def test_garbled_spur_input(args):
-    with pytest.raises(ValueError):
-        measure.spur_dbc(*args)
