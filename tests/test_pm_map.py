@@ -52,11 +52,13 @@ def test_netlist_map_point_is_the_models_margin(tmp_path):
     assert pm_map.main(arguments) == 0
     _, _, margins = read_map(out)
 
-    # the schematic's Rn and Cn at the kit's typical values, no wiring
+    # the schematic's parts as ngspice gives them at tt (.op and .ac of each device alone)
     elements = {name: value for _, name, _, _, value in pm_map.read_lf(ROOT / "cells/lf.spice")}
+    assert elements["xr"] == pytest.approx(6798.6, rel=1e-4)
+    assert elements["xc"] == pytest.approx(89.959e-12, rel=1e-4)
     rn, cn = elements["xrn1"], elements["xcn1"]
-    assert rn == pytest.approx(8.49e3, rel=0.005)
-    assert cn == pytest.approx(0.75e-12, rel=0.005)
+    assert rn == pytest.approx(8488.9, rel=1e-4)
+    assert cn == pytest.approx(0.75017e-12, rel=1e-4)
     lf = loopmodel.Filter(r=6.8e3, c=90e-12, rn=rn, cn=cn, vco_cap=0.2e-12, wires={})
     loop = loopmodel.Loop(icp=30e-6, kvco=800e6, divide=24, impedance=lf.impedance, delay=20e-9)
     assert margins[0, 0] == pytest.approx(loop.phase_margin_deg(), abs=0.005)

@@ -16,7 +16,8 @@ from krespur import loopmodel, netlist  # noqa: E402
 KEYS = {"icp", "kvco", "divide", "rn", "cn", "notch_hz", "notch", "r", "c", "points", "delay", "vco_cap"}
 GROUND = {"0", "vss"}
 
-# kit figures at typical: rppd sheet and end resistance, weff = w + 6 nm; cap_cmim area and edge
+# rppd and cap_cmim of the kit, typical; rppd's width gains 6 nm in its subcircuit and 6 nm more in
+# its model card, which ngspice's .op of the device alone confirms
 RPPD_SHEET = 260.0
 RPPD_END = 35e-6
 RPPD_WIDTH_GAIN = 0.006e-6
@@ -95,7 +96,7 @@ def rppd_ohms(params):
     bends = netlist.number(params.get("b", "0"))
     width = w + RPPD_WIDTH_GAIN
     body = (bends + 1) * length + (2 / RPPD_KAPPA * width + RPPD_BEND) * bends
-    return (RPPD_SHEET * body / width + 2 * RPPD_END / w) / netlist.number(params.get("m", "1"))
+    return (RPPD_SHEET * body / (width + RPPD_WIDTH_GAIN) + 2 * RPPD_END / w) / netlist.number(params.get("m", "1"))
 
 
 def cmim_farads(params):
@@ -291,7 +292,8 @@ def main(argv=None):
     print(f"most margin {margins[best]:.2f} deg at R {r_values[best[1]]:g} ohm, C {c_values[best[0]]:g} F")
     if drawn:
         pm, crossover = margin(values, impedance(*drawn))
-        print(f"drawn point R {drawn[0]:.1f} ohm, C {drawn[1] * 1e12:.3f} pF: {pm:.2f} deg at {crossover / 1e6:.4f} MHz")
+        print(f"drawn point R {drawn[0]:.1f} ohm, C {drawn[1] * 1e12:.3f} pF: {pm:.2f} deg "
+              f"at {crossover / 1e6:.4f} MHz")
         if bench_pm is not None:
             print(f"model bench's own margin {bench_pm:.2f} deg")
     return 0
