@@ -20,9 +20,10 @@ ngspice through d_cosim with Verilator.
 Figures from two `.ci/run`s, each `signoff run` at four corners with 30
 fixed-seed samples a corner for the pump mismatch and the twin-T: the
 schematic in the run of commit 748ee05, before the core was drawn, and the
-extracted core in the run of commit 800e6fe (pfd, cp and lf from their folded
+extracted core in the run of commit 30de99b (pfd, cp and lf from their folded
 extractions, the VCO and prescaler from their schematics). The worst of the
 four corners is given for each. The model rows are estimates from .noise.
+The datasheet (doc/datasheet.md) gives every row at every corner.
 
 | Row | Limit | Schematic, worst corner | Extracted core, worst corner | Bench |
 |---|---|---|---|---|
@@ -36,28 +37,33 @@ four corners is given for each. The model rows are estimates from .noise.
 | Pump current for out +-40 mV | at most 2% | 1.65% (ss_hot) | 1.68% (ss_hot) | cp bench |
 | Pump stack headroom | at least 0 mV | -121.7 mV (ss_hot), open | -116.6 mV (ss_hot), open | cp bench |
 | Charge at zero offset | at most 10 fC | 7.3 fC (ss_cold) | 7.3 fC (ss_cold) | pumpgain bench |
-| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 10.7% (ss_cold), run of d481cec | pumpgain bench |
-| Pump gain slope error, ff at 1.08 V and 125 C | at most 15% | 16.7% (`signoff sim`, 4cb6ab3) | 19.4%, run of d481cec, open | pumpgain bench |
+| Pump gain slope error | at most 15% | 9.5% (ff_cold) | 14.6% (ss_hot) | pumpgain bench |
+| Pump gain slope error, ff at 1.08 V and 125 C | at most 15% | 16.7% (`signoff sim`, 4cb6ab3) | 19.4%, open | pumpgain bench |
 | Core coupling into vctrl and the twin-T | at most 100 aF | | 0.011 aF (ss_hot) | coupling bench, core configuration |
 | Replica loop phase margin | at least 60 deg | 70.8 deg (ff_cold) | 71.5 deg (ff_cold), cp_core schematic | replica bench |
 | Phase margin at N = 24 | at least 45 deg | 50.3 deg (tt) | 50.2 deg (tt) | model bench |
 | Phase margin at N = 36 | at least 45 deg | 50.2 deg (ff_cold) | 50.0 deg (ff_cold) | model bench |
 | Integrated jitter | at most 8 ps | 19.9 ps (ss_cold), open | 20.5 ps (ss_cold), open | model bench |
 | Twin-T at 25 MHz, 30 samples | at most -18 dB | -20.5 dB (ff_cold) | -20.7 dB (ss_hot) | notch bench |
+| Divider bench, every word and word changes | 0 failures | | 0 (Icarus and Verilator, RTL) | divider bench |
+| Unknown divider outputs after reset | 0 | | 0 (Icarus, RTL) | divider bench |
+| Divider setup slack at 1.0 ns, 5% derate | at least 0 ns | | 0.103 ns (routed, `signoff sim` of caa14e2) | flow bench |
+| Divider hold slack | at least 0 ns | | 0.116 ns (routed, `signoff sim` of caa14e2) | flow bench |
+| Divider routing and antenna violations | 0 | | 0 (`signoff sim` of caa14e2) | flow bench |
 
-The loop bench at N = 32, extracted core (run of 800e6fe), with the schematic
+The loop bench at N = 32, extracted core (run of 30de99b), with the schematic
 (run of 748ee05) in brackets:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Lock time from cold start | at most 4 us | 2.45 (2.49) us | 2.11 (2.11) us | 1.76 (1.88) us | 1.86 (1.82) us |
+| Lock time from cold start | at most 4 us | 2.45 (2.49) us | 2.07 (2.11) us | 1.76 (1.88) us | 1.86 (1.82) us |
 | Frequency error after lock | at most 0.1% | 0.025% | 0.009% | 0.007% | 0.005% |
-| Reference spur | at most -45 dBc | -83.2 (-85.0) dBc | -62.0 (-62.0) dBc | -69.9 (-65.9) dBc | -71.4 (-68.3) dBc |
-| Spurs at 2 and 3 times fref | at most -45 dBc | -52.4 (-51.1) dBc | -53.9 (-52.7) dBc | -58.2 (-55.0) dBc | -62.0 (-60.7) dBc |
-| Spur window after lock | at least 0 us | 0.15 (0.11) us | 0.49 (0.49) us | 0.84 (0.72) us | 0.74 (0.78) us |
-| Spur window, halves | at most 1 dB | 9.0 (10.9) dB, open | 2.0 (2.3) dB, open | 3.0 (2.6) dB, open | 0.8 (1.2) dB |
-| Ripple over the 12.5 MHz floor | at least 10 dB | 13.4 (18.1) dB | 44.9 (45.0) dB | 31.3 (26.5) dB | 32.9 (48.6) dB |
-| Even/odd output periods | at most 1 ps | 0.13 (0.17) ps | 0.08 (0.14) ps | 0.27 (0.28) ps | 0.00 (0.07) ps |
+| Reference spur | at most -45 dBc | -81.9 (-85.0) dBc, bound | -61.5 (-62.0) dBc | -69.6 (-65.9) dBc | -71.2 (-68.3) dBc |
+| Spurs at 2 and 3 times fref | at most -45 dBc | -52.2 (-51.1) dBc | -53.6 (-52.7) dBc | -58.1 (-55.0) dBc | -62.0 (-60.7) dBc |
+| Spur window after lock | at least 0 us | 0.15 (0.11) us | 0.53 (0.49) us | 0.84 (0.72) us | 0.74 (0.78) us |
+| Spur window, halves | at most 1 dB | 8.9 (10.9) dB, open | 2.1 (2.3) dB, open | 3.1 (2.6) dB, open | 0.8 (1.2) dB |
+| Ripple over the 12.5 MHz floor | at least 10 dB | 8.7 (18.1) dB, open | 45.3 (45.0) dB | 26.5 (26.5) dB | 26.1 (48.6) dB |
+| Even/odd output periods | at most 1 ps | 0.12 (0.17) ps | 0.09 (0.14) ps | 0.29 (0.28) ps | 0.01 (0.07) ps |
 | Supply current at 800 MHz | at most 2.5 mA | 2.02 (2.02) mA | | | |
 | Locked vctrl | 0.3 to 0.75 V | 0.368 V | 0.506 V | 0.452 V | 0.619 V |
 | Peak after enable | | 945.7 (947.6) MHz | 803.7 MHz | 806.0 MHz | 806.9 MHz |

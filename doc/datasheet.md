@@ -1,5 +1,131 @@
 # krespur datasheet
 
+krespur is an integer-N charge-pump PLL in IHP SG13G2. It multiplies a 25 MHz
+reference by an even N from 24 to 36 and delivers 600 to 900 MHz to the
+counter of a multiphase DPWM. Its loop filter is a series RC followed by a
+passive twin-T notch tuned to 25 MHz, all on chip in rppd and cap_cmim, so the
+ripple that the pump leaves at the reference rate is taken out before it
+reaches the VCO. A spur at the reference offset would otherwise appear as a
+periodic edge error in every phase of the DPWM.
+
+The loop is built from a tri-state PFD with a reset delay, a source-switched
+charge pump with cascoded mirrors and a replica-bias amplifier, the filter, a
+five-stage current-starved ring VCO with a V-to-I converter and two band
+switches, a TSPC divide-by-2 prescaler and a programmable divider in
+SystemVerilog. The divider divides the prescaled clock by M = N/2.
+
+Figures in this datasheet name their source: the model (Python, with
+parameters from block simulations at the same corner), the schematic, or the
+extracted layout. Unless a section says otherwise they come from the `.ci/run`
+of commit 30de99b, in which pfd, cp and lf were simulated from their folded
+extractions and the VCO and prescaler from their schematics. The divider's
+flow figures come from `signoff sim signoff/krespur.toml flow` of commit
+caa14e2, because the flow bench of that CI run stopped on a make race (design
+note "Divider flow under make's job server").
+
+## Operation
+
+While en is low the ring and the pump are stopped, vctrl is held at 0 V, and
+the PFD and the divider are in reset. When en rises, the divider holds preset
+for eight reference periods. During preset the pump drives the filter's main
+capacitor through hold to a level near the middle of the control range and
+the PFD is held in reset, so the loop starts from that level. After preset
+the PFD compares the reference with the divider's fb and the loop locks.
+
+The band word is static and is chosen for each corner and target. For a
+target f the band is the one that maximises min(f / f(0.3 V), f(0.75 V) / f),
+and no band is chosen where that margin is under 3%.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_in | input | 25 MHz reference, driven through 50 ohm |
+| ibias | input | 20 uA bias current, sunk by the bench |
+| en | input | enable, active high |
+| band0, band1 | input | static VCO band word |
+| n5 to n0 | input | divide word N; N outside 24 to 36 is clamped and odd N is rounded down |
+| clk_out | output | output clock, drives a sg13g2_buf_8 clock buffer |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 25 | | MHz |
+| Bias current | | 20 | | uA |
+| Divide word N (even) | 24 | | 36 | |
+| Output frequency | 600 | | 900 | MHz |
+| Output load | | sg13g2_buf_8 with 100 fF | | |
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C). The slow corners take the resistors,
+capacitors and bipolar devices at their worst-case models, the fast corner at
+their best-case models.
+
+## Characteristics
+
+Each row of the specification at each corner, N = 32 where the row does not
+name N. Lock and spur figures are from the loop bench (the whole circuit from
+cold start, extracted core), the phase margins and jitter from the model bench
+(model, with the extracted pump and filter), the reach from the tune bench
+(VCO schematic), and the pump mismatch from the cp bench (extracted pump, the
+worst of the nominal run and 30 fixed-seed mismatch samples a corner).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Lock time from cold start | at most 4 us | 2.45 us | 2.07 us | 1.76 us | 1.86 us | extracted core |
+| Frequency error after lock | at most 0.1% | 0.025% | 0.009% | 0.007% | 0.005% | extracted core |
+| Reference spur | at most -45 dBc | -81.9 dBc (bound) | -61.5 dBc | -69.6 dBc | -71.2 dBc | extracted core |
+| Reference spur, stretch | at most -55 dBc | met | met | met | met | extracted core |
+| Phase margin, N = 24 | at least 45 deg | 50.2 deg | 51.9 deg | 51.2 deg | 50.3 deg | model |
+| Phase margin, N = 36 | at least 45 deg | 51.6 deg | 53.0 deg | 52.5 deg | 50.0 deg | model |
+| Reach of 580 MHz, margin | at least 0 MHz | 75.3 MHz | 86.3 MHz | 35.0 MHz | 146.4 MHz | schematic |
+| Reach of 920 MHz, margin | at least 0 MHz | 179.8 MHz | 95.7 MHz | 14.2 MHz | 157.2 MHz | schematic |
+| Pump up/down mismatch, 0.3 to 0.75 V | at most 5% | 3.59% | 3.03% | 4.59% | 4.34% | extracted pump |
+| Supply current at 800 MHz | at most 2.5 mA | 2.02 mA | | | | extracted core |
+| Integrated jitter, 10 kHz to 100 MHz | at most 8 ps | 19.7 ps | 20.3 ps | 20.5 ps | 17.7 ps | model, unmet |
+| Integrated jitter, stretch | at most 4 ps | unmet | unmet | unmet | unmet | model |
+| Model lock time against the transistors | at most 20% | LOCK_TT | LOCK_SH | LOCK_SC | LOCK_FC | model and extracted core |
+
+The spur figure at tt is the bound that the 12.5 MHz numerical floor sets,
+because the 25 MHz ripple there (3.8 uV) lies only 8.7 dB over it (see
+Reference spur). The jitter row is out of reach with the present V-to-I and
+ring. The supply current at ss_hot, ss_cold and ff_cold (1.71, 1.48 and
+3.13 mA) is not a row of the specification, which names the typical corner.
+
+## VCO bands
+
+Free-running frequency in MHz at four control voltages (tune bench, VCO
+schematic with the prescaler and the output buffer as loads), and the band
+that the loop bench chooses for 800 MHz.
+
+| Corner | Band | 0.30 V | 0.45 V | 0.60 V | 0.75 V |
+|---|---|---|---|---|---|
+| tt | 0 | 404 | 492 | 582 | 647 |
+| tt | 1 | 505 | 614 | 727 | 809 |
+| tt | 2 (800 MHz) | 740 | 877 | 1012 | 1108 |
+| tt | 3 | 954 | 1107 | 1255 | 1358 |
+| ss_hot | 0 | 381 | 445 | 502 | 540 |
+| ss_hot | 1 | 494 | 578 | 653 | 702 |
+| ss_hot | 2 (800 MHz) | 674 | 768 | 850 | 902 |
+| ss_hot | 3 | 824 | 923 | 1008 | 1061 |
+| ss_cold | 0 | 318 | 379 | 441 | 463 |
+| ss_cold | 1 | 383 | 457 | 532 | 558 |
+| ss_cold | 2 | 545 | 637 | 727 | 759 |
+| ss_cold | 3 (800 MHz) | 697 | 800 | 899 | 934 |
+| ff_cold | 0 | 411 | 519 | 639 | 726 |
+| ff_cold | 1 (800 MHz) | 500 | 634 | 783 | 891 |
+| ff_cold | 2 | 763 | 942 | 1132 | 1265 |
+| ff_cold | 3 | 1019 | 1229 | 1445 | 1592 |
+
+The VCO gain at the locked level is 910 MHz/V at tt, 570 at ss_hot, 724 at
+ss_cold and 864 at ff_cold (loop bench).
+
+PUSHING
+
 ## Loop filter
 
 The loop filter `lf` is passive. The damping resistor R runs from the pump's
@@ -150,3 +276,114 @@ more C, and the best margin on the grid rises to 64 to 68 deg at 290 pF. At
 reaches 45 deg, and at 10 pF no R gives more than 14 deg, with the loop
 unstable up to R of 5.2 to 6.8 kohm. This is the published result restated for
 an on-chip capacitor.
+
+## Jitter budget
+
+The model bench sums the pump's, the filter's, the V-to-I's and the ring's
+noise through the closed-loop transfer functions with the PFD's sampling
+delay, and integrates the output phase noise from 10 kHz to 100 MHz. ngspice
+has no periodic noise analysis, so each source is an estimate from .noise of
+its block at the corner's bias. The shares are of the integrated phase-noise
+power.
+
+| Corner | N | Jitter | Pump | Filter | V-to-I | Ring | Crossover |
+|---|---|---|---|---|---|---|---|
+| tt | 24 | 19.7 ps | 16.2% | 8.7% | 70.7% | 4.4% | 1.03 MHz |
+| tt | 32 | 19.3 ps | 15.7% | 7.8% | 70.8% | 5.7% | 0.92 MHz |
+| tt | 36 | 17.7 ps | 17.6% | 8.4% | 67.6% | 6.3% | 0.86 MHz |
+| ss_hot | 24 | 20.3 ps | 21.1% | 7.1% | 65.3% | 6.5% | 0.82 MHz |
+| ss_hot | 32 | 18.6 ps | 22.2% | 6.5% | 61.7% | 9.6% | 0.67 MHz |
+| ss_hot | 36 | 18.5 ps | 22.7% | 6.8% | 60.0% | 10.5% | 0.69 MHz |
+| ss_cold | 24 | 20.5 ps | 15.8% | 5.0% | 72.6% | 6.5% | 0.89 MHz |
+| ss_cold | 32 | 18.4 ps | 18.3% | 5.3% | 67.8% | 8.7% | 0.79 MHz |
+| ss_cold | 36 | 18.9 ps | 13.9% | 2.9% | 71.6% | 11.6% | 0.52 MHz |
+| ff_cold | 24 | 17.2 ps | 13.2% | 8.9% | 74.0% | 3.8% | 1.00 MHz |
+| ff_cold | 32 | 17.7 ps | 11.2% | 6.6% | 78.0% | 4.2% | 0.83 MHz |
+| ff_cold | 36 | 17.6 ps | 13.1% | 9.2% | 73.6% | 4.1% | 1.06 MHz |
+
+The V-to-I's current noise moves every stage's current at once, and a
+current-starved ring turns fractional current noise into fractional frequency
+noise one for one, so the loop cannot filter it above its crossover near
+1 MHz. The row needs a quieter bias chain and V-to-I, and then the pump and
+filter chosen again.
+
+## Lock transient
+
+![Lock transient at tt](plots/lock_tt.png)
+
+Output frequency averaged over each N output periods, vctrl and cp_out at tt
+from cold start (loop bench, extracted core, `.ci/run` of 30de99b, plotted by
+`make plots`). At tt 800 MHz lies low in band 2, so the loop starts about
+0.15 V above its locked vctrl of 0.368 V, overshoots to 946 MHz and locks at
+2.45 us. At the other corners it overshoots to 804 to 807 MHz.
+
+LOCKMODEL
+
+## Reference spur and edge error
+
+The spur is computed from the 25 MHz ripple on vctrl over the last 25
+reference periods of the run (2.6 to 3.6 us) and the corner's VCO gain, by the
+small-angle sideband relation (spur = 20 log(Kvco A / 2 fref)). The 12.5 MHz
+component of vctrl over the same window is the floor that the integration
+leaves, and a ripple within 10 dB of it is replaced by the smallest that it
+would resolve.
+
+| Corner | Ripple at 25 MHz | Floor margin | Spur | 50 and 75 MHz spurs, worst | Even/odd periods |
+|---|---|---|---|---|---|
+| tt | 3.82 uV | 8.7 dB | -81.9 dBc (bound) | -52.2 dBc | 0.12 ps |
+| ss_hot | 74.2 uV | 45.3 dB | -61.5 dBc | -53.6 dBc | 0.09 ps |
+| ss_cold | 23.0 uV | 26.5 dB | -69.6 dBc | -58.1 dBc | 0.29 ps |
+| ff_cold | 15.9 uV | 26.1 dB | -71.2 dBc | -62.0 dBc | 0.01 ps |
+
+The window is not settled at tt, ss_hot and ss_cold: the ripple changes
+between its two halves by 8.9, 2.1 and 3.1 dB against the 1 dB that the
+project holds it to (0.8 dB at ff_cold), so these spurs read high by the
+decaying part. The spurs at 50 and 75 MHz lie above the reference spur,
+because the notch takes out only the 25 MHz component.
+
+EDGEERROR
+
+## Notch response
+
+![Loop filter response at tt](plots/notch_tt.png)
+
+vctrl over cp_out of the filter at tt (schematic of lf, `make plots`). The
+notch lies at 24.86 MHz on the extracted filter at tt, and the twin-T passes
+-20.7 dB or less at 25 MHz over 30 mismatch samples at every corner (notch
+bench, extracted lf).
+
+## Layout
+
+![Core layout](plots/core_layout.png)
+
+The core holds pfd, cp and lf with the routes between them, drawn with gdstk
+on the PDK's PCells. Each drawn cell passes DRC and LVS in its own
+configuration. The VCO and prescaler are not drawn yet.
+
+| Cell | Size | Row on its extraction | Figure |
+|---|---|---|---|
+| pfd | 77.9 x 18.8 um | pfd_hold, at most 50 mV | 7.7 mV, worst corner |
+| cp | 202.5 x 82.4 um | pump_q0, at most 10 fC | 7.21 fC (ss_cold) |
+| lf | 345.6 x 262.3 um | notch_null, 24 to 26 MHz | 24.86 MHz |
+| core | 399.4 x 392.5 um | core_coupling, at most 100 aF | 0.011 aF (ss_hot) |
+
+The block figures are from the `.ci/run` of commit 800e6fe (each block's own
+configuration, extracted layout), except pump_q0, from the run of 30de99b.
+
+## Divider
+
+| Figure | Value | Source |
+|---|---|---|
+| Self-checking bench, every word 0 to 63 and changes while running | 0 failures | Icarus and Verilator |
+| Unknown outputs after reset | 0 | Icarus |
+| Setup slack at 1.0 ns, slow and fast corners, 5% derate | 0.103 ns | stock OpenROAD flow, routed |
+| Hold slack | 0.116 ns | stock OpenROAD flow, routed |
+| Routing and antenna violations | 0 | stock OpenROAD flow |
+
+## Open items
+
+The rows that are not met stand in signoff/pending with their figures and
+reasons: the integrated jitter (17.7 to 20.5 ps against 8 ps), the spur
+window's settling and the 12.5 MHz floor at tt, the pump's stack headroom at
+ss_hot, and the pump gain slope with fast transistors at 1.08 V and 125 C
+(19.4% against 15%).
