@@ -1,4 +1,5 @@
-"""Whole-loop transient from cold start, with the band chosen from short VCO runs at the same corner."""
+"""Whole-loop transient from cold start, with the band chosen from short VCO runs at the same corner, and
+the lock model from short pump, filter and VCO runs beside it."""
 import argparse
 import os
 import re
@@ -10,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from krespur import measure, ngspice, raw  # noqa: E402
+from krespur import lockmodel, netlist, noise  # noqa: E402
 
 FREF = 25e6
 TARGET_N = 32
@@ -21,6 +23,11 @@ BAND_VOLTS = (0.3, 0.75)
 KVCO_STEP = 0.025
 FLOOR_MARGIN_DB = 10
 INTEGRATION = "gear"
+# lock model, with the VCO's input capacitance that the model bench takes
+IBIAS = 20e-6
+VCO_CAP = 0.2e-12
+SWEEP_STEP = 0.01
+LOCK_MODEL_STOP = 8e-6
 # the four corners run side by side, so each loop run takes a quarter of the cores for the
 # PSP evaluation; with fewer than eight it stays on one thread
 THREADS = max(1, len(os.sched_getaffinity(0)) // 4)
@@ -70,12 +77,16 @@ wrdata {name}.txt v(clk)
 .endc
 """
     ngspice.run(deck, folder, name)
+    return read_frequency(folder, name, vdd)
+
+
+def read_frequency(folder, name, vdd):
     data = raw.read_wrdata(Path(folder) / f"{name}.txt", ["v(clk)"])
     edges = measure.rising_edges(data["time"], data["v(clk)"], vdd / 2)
     # the bias settles in about 20 ns at ss_cold, so edges before 25 ns are dropped
     edges = edges[edges > 25e-9]
     if len(edges) < 8:
-        raise ngspice.SimulationError(f"vco at band {band}, {vctrl} V: {len(edges)} edges after 25 ns")
+        raise ngspice.SimulationError(f"vco run {Path(folder) / name}: {len(edges)} edges after 25 ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -178,6 +189,7 @@ def analyse(data, edges, ends, freqs, divide, stop, vdd):
         "vctrl": time_average(time, vctrl, start),
         "idd_ma": -time_average(time, data["i(vdd)"], start) * 1e3,
         "even_odd_ps": measure.even_odd_ps(edges, start, stop),
+        "edge_error": measure.periodic_edge_error(edges, divide, start, stop),
     }
     for harmonic in HARMONICS:
         result[f"a{harmonic}"] = measure.tone_amplitude(time, vctrl, harmonic * FREF, start, stop)
@@ -209,6 +221,122 @@ def interval_cost(includes, folder, vdd, divide, start, stop):
     return 0
 
 
+# lock model
+
+def pump_sweep_deck(includes, vdd, state):
+    """cp_out and hold swept together with the pump held in one state (up, down or preset)."""
+    up = vdd if state == "up" else 0
+    down = vdd if state == "down" else 0
+    preset = vdd if state == "preset" else 0
+    return f"""* pump currents against the filter's level, {state}
+{includes}
+xcp up upb dn dnb out hold ibias en preset vdd 0 cp
+vsup vdd 0 {vdd}
+iref ibias 0 {IBIAS}
+ven en 0 {vdd}
+vup up 0 {up}
+vupb upb 0 {vdd - up}
+vdn dn 0 {down}
+vdnb dnb 0 {vdd - down}
+vpreset preset 0 {preset}
+vlevel level 0 0
+vout out level 0
+vhold hold level 0
+.dc vlevel 0 {vdd} {SWEEP_STEP}
+.control
+set wr_singlescale
+run
+let out_current = i(vout)
+let hold_current = i(vhold)
+wrdata sweep_{state}.txt out_current hold_current
+.endc
+"""
+
+
+def pump_sweeps(includes, folder, vdd):
+    """Up and down current at out, and the preset's current at hold, against their level."""
+    curves = {}
+    for state in ("up", "down", "preset"):
+        ngspice.run(pump_sweep_deck(includes, vdd, state), folder, f"sweep_{state}")
+        # the first column is the swept level, and i(vout) the current that the pump drives out
+        data = raw.read_wrdata(Path(folder) / f"sweep_{state}.txt", ["out_current", "hold_current"])
+        level = data["time"]
+        if level[0] > 1e-9 or level[-1] < vdd - SWEEP_STEP:
+            raise ngspice.SimulationError(f"pump sweep {state} spans {level[0]} to {level[-1]} V, not 0 to {vdd} V")
+        curves[state] = (level, data["out_current"], data["hold_current"])
+    level, out, _ = curves["up"]
+    up = lockmodel.Curve(level, out)
+    level, out, _ = curves["down"]
+    down = lockmodel.Curve(level, -out)
+    level, _, hold = curves["preset"]
+    return lockmodel.Pump(up=up, down=down), lockmodel.Curve(level, hold)
+
+
+def lf_parts_deck(includes, devices):
+    lines = []
+    for k, device in enumerate(devices):
+        copy = netlist.Instance(f"x{k}", [f"p{k}"] + ["0"] * (len(device.nodes) - 1), device.model, device.params)
+        lines += [f"v{k} p{k} 0 dc 0 ac 1", copy.line()]
+    prints = " ".join(f"g{k} b{k}" for k in range(len(devices)))
+    lets = "\n".join(f"let g{k} = real(-i(v{k}))\nlet b{k} = imag(-i(v{k}))" for k in range(len(devices)))
+    return f"""* lf's devices one at a time, each driven at one end
+{includes}
+{chr(10).join(lines)}
+.control
+ac lin 1 1meg 1meg
+{lets}
+print {prints}
+.endc
+"""
+
+
+def lf_filter(includes, folder):
+    """lf's own netlist with each kit device's resistance and capacitance at this corner."""
+    path = os.environ["SIGNOFF_NETLIST"]
+    cells = netlist.parse(Path(path).read_text(), path)
+    if "lf" not in cells:
+        raise ValueError(f"no subcircuit lf in {path}")
+    lf = cells["lf"]
+    log = ngspice.run(lf_parts_deck(includes, lf.instances), folder, "lf_parts")
+    printed = noise.read_printed(log, [f"{kind}{k}" for k in range(len(lf.instances)) for kind in "gb"])
+    omega = 2 * np.pi * 1e6
+    measured = {}
+    for k, device in enumerate(lf.instances):
+        conductance, susceptance = printed[f"g{k}"], printed[f"b{k}"]
+        if device.model in lockmodel.RESISTORS:
+            measured[device.name] = (1 / conductance, susceptance / omega)
+        else:
+            measured[device.name] = (None, susceptance / omega)
+    return lockmodel.Filter(lockmodel.filter_elements(lf, measured, VCO_CAP))
+
+
+def model_parts(includes, folder, band, vdd):
+    """Pump and preset curves, lf, and the VCO at the preset's level, each a short run."""
+    pump, preset = pump_sweeps(includes, folder, vdd)
+    level = preset.falling_zero()
+    lf = lf_filter(includes, folder)
+    frequency = vco_frequency(includes, folder, band, level, vdd, "preset_level")
+    return {"pump": pump, "preset": preset, "lf": lf, "preset_level": (level, frequency)}
+
+
+def model_loop(parts, table, band, folder, vdd, divide, vctrl, reset_width):
+    """The lock model, its VCO through the band's ends, the gain runs' two points about vctrl
+    (their runs in folder) and the preset's level."""
+    points = [(BAND_VOLTS[0], table[band][0]), (BAND_VOLTS[1], table[band][1]), parts["preset_level"]]
+    for name, volts in (("kvco_low", vctrl - KVCO_STEP), ("kvco_high", vctrl + KVCO_STEP)):
+        points.append((volts, read_frequency(folder, name, vdd)))
+    vco = lockmodel.Vco(*zip(*sorted(points)))
+    return lockmodel.Loop(filter=parts["lf"], pump=parts["pump"], vco=vco, divide=divide, preset=parts["preset"],
+                          reset_width=reset_width)
+
+
+def lock_model(model):
+    """Lock time and peak frequency of the model from cold start."""
+    trajectory = lockmodel.simulate(model, LOCK_MODEL_STOP)
+    _, freqs = trajectory.frequency(model.divide)
+    return trajectory.lock_time(model.divide, model.divide * FREF), float(freqs.max())
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--divide", type=int, default=TARGET_N)
@@ -230,6 +358,7 @@ def main():
         print(f"no band reaches {args.divide * FREF / 1e6:.0f} MHz with 3% margin", file=sys.stderr)
         return 1
     print(f"band = {band}")
+    parts = model_parts(includes, folder / "model", band, vdd)
 
     stop = STOP if args.stop is None else args.stop * 1e-9
     ngspice.run(loop_deck(includes, folder / "loop", band, vdd, args.divide, stop), folder / "loop", "loop")
@@ -272,10 +401,23 @@ def main():
         print(f"halves_{k * 25}mhz_db = {result[f'halves{k}']:.2f}")
     print(f"window_settle_db = {settle:.2f}")
     print(f"even_odd_ps = {abs(result['even_odd_ps']):.3f}")
+    print(f"edge_error_pp_ps = {np.ptp(result['edge_error']) * 1e12:.3f}")
+    print(f"edge_error_rms_ps = {np.sqrt(np.mean(result['edge_error'] ** 2)) * 1e12:.3f}")
     for name in ("up", "dn"):
         print(f"pulse_{name}_start_ns = {result[f'{name}_start'] * 1e9:.3f}")
         print(f"pulse_{name}_end_ns = {result[f'{name}_end'] * 1e9:.3f}")
     print(f"idd_ma = {result['idd_ma']:.4f}")
+
+    print(f"icp_up_ua = {parts['pump'].up(result['vctrl']) * 1e6:.3f}")
+    print(f"icp_dn_ua = {parts['pump'].down(result['vctrl']) * 1e6:.3f}")
+    print(f"preset_level_v = {parts['preset_level'][0]:.4f}")
+    print(f"preset_level_mhz = {parts['preset_level'][1] / 1e6:.2f}")
+    reset_width = min(result["up_end"], result["dn_end"])
+    model = model_loop(parts, table, band, folder / "kvco", vdd, args.divide, result["vctrl"], reset_width)
+    model_lock, model_peak = lock_model(model)
+    print(f"lock_model_us = {model_lock * 1e6:.4f}")
+    print(f"lock_model_peak_mhz = {model_peak / 1e6:.2f}")
+    print(f"lock_model_error_pct = {100 * abs(model_lock - result['lock']) / result['lock']:.2f}")
     if not resolved:
         print(f"the 12.5 MHz floor lies within {FLOOR_MARGIN_DB:g} dB of the 25 MHz amplitude, "
               "so spur_dbc is the bound that the floor sets", file=sys.stderr)

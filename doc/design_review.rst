@@ -162,7 +162,7 @@ those readings.
      - The spur row reads the 25 MHz fundamental alone, while the DPWM sees the reference's harmonics as edge error too.
      - medium
      - The loop bench reads the spurs at 2 and 3 times fref from the same window and the pump pulses' widths at the window's start and end.
-     - The project row spur_harmonics on the loop bench, which also prints the up and down pulse widths at the window's start and end.
+     - The project row spur_harmonics on the loop bench, which also prints the up and down pulse widths at the window's start and end, and the output's periodic edge error over one reference period (edge_error_pp_ps, edge_error_rms_ps) for the datasheet.
    * - L14
      - The pump steered its current at the cascode's drain and was no longer the source-switched pump of the block list.
      - high

@@ -162,6 +162,29 @@ def even_odd_ps(edges, t_start, t_stop):
     return float((span[0:2 * pairs:2].mean() - span[1:2 * pairs:2].mean()) * 1e12)
 
 
+def periodic_edge_error(edges, cycles, t_start, t_stop):
+    """Each edge's time error against an ideal clock of the mean period, folded over `cycles`
+    periods (one reference period at N = cycles): the mean error at each of the cycles positions,
+    in seconds, the first position at the window's first edge.
+
+    Only whole runs of `cycles` periods in the window are used, so every position counts alike
+    and a slow drift of the phase folds into all of them equally.
+    """
+    edges = _edges(edges)
+    cycles = int(cycles)
+    if cycles < 2:
+        raise ValueError("cycles must be at least 2")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    runs = inside.size // cycles
+    if runs < 2:
+        raise ValueError(f"{inside.size} edges in the window, fewer than two runs of {cycles}")
+    inside = inside[:runs * cycles] - inside[0]
+    index = np.arange(inside.size, dtype=float)
+    slope, offset = np.polyfit(index, inside, 1)
+    error = inside - (offset + slope * index)
+    return error.reshape(runs, cycles).mean(axis=0)
+
+
 def time_above(t, v, level, t_start, t_stop):
     """Time that v spends above level within [t_start, t_stop], edges interpolated."""
     t, v = _series(t, v)

@@ -116,6 +116,50 @@ def test_even_odd_periods():
         measure.even_odd_ps(edges, 3e-6, 4e-6)
 
 
+def modulated_edges(amplitudes, count=800, period=1.25e-9, drift=0.0):
+    """Edges of a clock whose k-th edge is moved by sum of a_h sin(2 pi h k / 32) (harmonics of
+    the reference at N = 32), with a slowly changing frequency of `drift` (fraction over the run)."""
+    index = np.arange(count)
+    moved = sum(amplitude * np.sin(2 * np.pi * harmonic * index / 32)
+                for harmonic, amplitude in amplitudes.items())
+    return 2e-6 + index * period * (1 + drift * index / count) + moved
+
+
+def test_periodic_edge_error_recovers_modulation():
+    edges = modulated_edges({1: 2e-12, 2: 0.5e-12})
+    error = measure.periodic_edge_error(edges, 32, 2e-6, 3e-6)
+    position = np.arange(32)
+    expected = 2e-12 * np.sin(2 * np.pi * position / 32) + 0.5e-12 * np.sin(4 * np.pi * position / 32)
+    assert error.size == 32
+    assert np.max(np.abs(error - expected)) < 0.03 * 2e-12
+    assert np.sqrt(np.mean(error ** 2)) == pytest.approx(math.sqrt((2e-12 ** 2 + 0.5e-12 ** 2) / 2), rel=0.03)
+    # a modulation of twice the size, or of the other sign, is told apart
+    doubled = measure.periodic_edge_error(modulated_edges({1: 4e-12, 2: 1e-12}), 32, 2e-6, 3e-6)
+    assert np.ptp(doubled) == pytest.approx(2 * np.ptp(error), rel=0.03)
+    flipped = measure.periodic_edge_error(modulated_edges({1: -2e-12, 2: -0.5e-12}), 32, 2e-6, 3e-6)
+    assert np.max(np.abs(flipped + expected)) < 0.03 * 2e-12
+
+
+def test_periodic_edge_error_ignores_steady_clock_and_slow_drift():
+    steady = measure.periodic_edge_error(modulated_edges({}), 32, 2e-6, 3e-6)
+    assert np.max(np.abs(steady)) < 1e-15
+    drifting = measure.periodic_edge_error(modulated_edges({1: 2e-12}, drift=2e-4), 32, 2e-6, 3e-6)
+    expected = 2e-12 * np.sin(2 * np.pi * np.arange(32) / 32)
+    assert np.max(np.abs(drifting - expected)) < 0.05 * 2e-12
+
+
+def test_periodic_edge_error_garbled_input():
+    edges = modulated_edges({1: 2e-12})
+    with pytest.raises(ValueError):
+        measure.periodic_edge_error(edges, 32, 2e-6, 2.05e-6)
+    with pytest.raises(ValueError):
+        measure.periodic_edge_error(edges[::-1], 32, 2e-6, 3e-6)
+    with pytest.raises(ValueError):
+        measure.periodic_edge_error(np.where(np.arange(edges.size) == 100, np.nan, edges), 32, 2e-6, 3e-6)
+    with pytest.raises(ValueError):
+        measure.periodic_edge_error(edges, 1, 2e-6, 3e-6)
+
+
 def test_time_above_pulse():
     t = uneven_time(40e-9, 4000)
     up = np.where((t > 10e-9) & (t < 11.5e-9), 1.2, 0.0)

@@ -62,6 +62,22 @@ The loop bench at N = 32, extracted core (run of 800e6fe), with the schematic
 | Locked vctrl | 0.3 to 0.75 V | 0.368 V | 0.506 V | 0.452 V | 0.619 V |
 | Peak after enable | | 945.7 (947.6) MHz | 803.7 MHz | 806.0 MHz | 806.9 MHz |
 
+The loop bench also runs the lock model (krespur/lockmodel.py, design note
+"Lock model") from its own short pump, filter and VCO runs, and prints the
+output's periodic edge error, each edge's time error against an ideal clock
+folded over one reference period, for the datasheet. Neither has run in CI
+yet. The figures below apply the bench's code to the loop runs of the
+`.ci/run` of commit 30de99b (transistors, extracted core), with the model's
+own runs made from this tree (tools/lock_compare.py).
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Lock time, transistors | at most 4 us | 2.4545 us | 2.0652 us | 1.7595 us | 1.8587 us |
+| Lock time, model | | 2.4389 us | 2.1271 us | 1.9138 us | 1.8218 us |
+| Model against transistors | at most 20% | 0.64% | 3.00% | 8.77% | 1.99% |
+| Periodic edge error, peak to peak | | 3.28 ps | 1.73 ps | 1.60 ps | 1.81 ps |
+| Periodic edge error, rms | | 0.74 ps | 0.48 ps | 0.34 ps | 0.36 ps |
+
 In the run of 748ee05 the tune bench also printed the VCO's supply pushing
 (schematic) in the band that holds 800 MHz, at 0.525 V control and vdd
 +-50 mV: 342 MHz/V at tt, 697 MHz/V at
