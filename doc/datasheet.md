@@ -88,7 +88,11 @@ worst of the nominal run and 30 fixed-seed mismatch samples a corner).
 | Supply current at 800 MHz | at most 2.5 mA | 2.02 mA | | | | extracted core |
 | Integrated jitter, 10 kHz to 100 MHz | at most 8 ps | 19.7 ps | 20.3 ps | 20.5 ps | 17.7 ps | model, unmet |
 | Integrated jitter, stretch | at most 4 ps | unmet | unmet | unmet | unmet | model |
-| Model lock time against the transistors | at most 20% | LOCK_TT | LOCK_SH | LOCK_SC | LOCK_FC | model and extracted core |
+| Model lock time against the transistors | at most 20% | 0.64% | 3.00% | 8.77% | 1.99% | model and extracted core |
+
+The lock model's figures were made with the loop bench's own code on the
+loop runs of that CI run (tools/lock_compare.py), before the bench printed
+them itself (design note "Lock model").
 
 The spur figure at tt is the bound that the 12.5 MHz numerical floor sets,
 because the 25 MHz ripple there (3.8 uV) lies only 8.7 dB over it (see
@@ -317,7 +321,22 @@ from cold start (loop bench, extracted core, `.ci/run` of 30de99b, plotted by
 0.15 V above its locked vctrl of 0.368 V, overshoots to 946 MHz and locks at
 2.45 us. At the other corners it overshoots to 804 to 807 MHz.
 
-LOCKMODEL
+The lock model (krespur/lockmodel.py) steps the loop from cold start with the
+corner's own pump and preset currents from DC sweeps of cp, the extracted
+filter's node equations and the VCO's frequency through five measured points
+of the chosen band, and finds the lock time by the loop bench's rule. On the
+loop runs of the `.ci/run` of 30de99b it gives:
+
+| Corner | Band | Lock, extracted core | Lock, model | Error | Peak, extracted core | Peak, model |
+|---|---|---|---|---|---|---|
+| tt | 2 | 2.455 us | 2.439 us | 0.64% | 945.7 MHz | 946.1 MHz |
+| ss_hot | 2 | 2.065 us | 2.127 us | 3.00% | 803.7 MHz | 803.5 MHz |
+| ss_cold | 3 | 1.760 us | 1.914 us | 8.77% | 806.0 MHz | 811.2 MHz |
+| ff_cold | 1 | 1.859 us | 1.822 us | 1.99% | 806.9 MHz | 806.8 MHz |
+
+The error is largest at ss_cold, where the preset driver's tail bias comes up
+slowly and the circuit ends its preset about 10 mV lower than the driver's DC
+curve that the model takes (design note "Preset driver slow at ss_cold").
 
 ## Reference spur and edge error
 
@@ -341,7 +360,19 @@ project holds it to (0.8 dB at ff_cold), so these spurs read high by the
 decaying part. The spurs at 50 and 75 MHz lie above the reference spur,
 because the notch takes out only the 25 MHz component.
 
-EDGEERROR
+The periodic edge error is the output's rising edges over the spur window
+against an ideal clock of their mean period, folded over one reference period
+(N = 32 output periods). It is the edge error that a DPWM phase sees from the
+reference spur, its harmonics and the even/odd difference together (loop
+bench's output edges of the `.ci/run` of 30de99b, measured by
+measure.periodic_edge_error):
+
+| Corner | Peak to peak | rms |
+|---|---|---|
+| tt | 3.28 ps | 0.74 ps |
+| ss_hot | 1.73 ps | 0.48 ps |
+| ss_cold | 1.60 ps | 0.34 ps |
+| ff_cold | 1.81 ps | 0.36 ps |
 
 ## Notch response
 
