@@ -70,7 +70,7 @@ the first loop.
      - A plain counter misses 1.0 ns at the slow corner.
      - high
      - The divider has at most two gates between flip-flops.
-     - Pending: the divider's flow is not built yet. The first RTL already has a registered terminal count.
+     - The flow bench (benches/flow.py) takes the divider through the PDK's stock OpenROAD flow at 1.0 ns and times the routed block at the slow and fast corners with a 5% derate, in the rows divider_setup, divider_hold and divider_routed (0.103 ns of setup slack, 0.116 ns of hold slack and no violations in `signoff sim` of commit caa14e2; design note "Divider bench, reset test and flow").
    * - C1
      - Coupling between separately extracted pfd, cp and lf is in no netlist, so 0.5 fF from refb to vctrl passes the spur row on a failing core.
      - high

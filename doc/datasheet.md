@@ -128,7 +128,13 @@ that the loop bench chooses for 800 MHz.
 The VCO gain at the locked level is 910 MHz/V at tt, 570 at ss_hot, 724 at
 ss_cold and 864 at ff_cold (loop bench).
 
-PUSHING
+The VCO's supply pushing, with vdd stepped by +-50 mV at 0.525 V of control in
+the band that holds 800 MHz with the most margin (tune bench, VCO schematic),
+is 342 MHz/V at tt (band 2), 697 MHz/V at ss_hot (band 2), 1065 MHz/V at
+ss_cold (band 3) and -264 MHz/V at ff_cold (band 1). Ripple on vdd therefore
+reaches the output as frequency modulation without the loop's filtering above
+its crossover, and the supply of the ring must be kept clean of the
+converter's switching ripple.
 
 ## Loop filter
 
