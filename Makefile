@@ -35,9 +35,8 @@ unit: divider
 test: all unit folded
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
 
-# the block configurations yield the cores to the whole design, whose loop bench is the longest path
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
-	$(if $(filter krespur,$*),,nice -n 10) signoff run signoff/$*.toml
+	signoff run signoff/$*.toml
 
 relock: divider
 	$(PYTHON) benches/relock.py --out doc/relock.md --work build/relock

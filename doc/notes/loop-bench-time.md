@@ -207,10 +207,18 @@ thread in the run of 800e6fe. Its band table alone took 11 to 13 minutes. The
 loop's figures equalled those of the run of d481cec to the printed digit.
 
 The loop runs are back on one thread. The eight band runs now run four at a
-time (about one minute at tt on a quiet machine), and the block
-configurations run under `nice -n 10`, so that the whole design's benches,
-whose loop is the longest path, keep the cores while the block rows finish in
-the gaps.
+time (about one minute at tt on a quiet machine).
+
+## Block configurations at lower priority
+
+The `.ci/run` of commit fa40220 ran the four block configurations under `nice
+-n 10`, so that the whole design's benches would keep the cores. The core's
+coupling bench, which takes 3 to 6 minutes a corner beside the main run, then
+had only about 5% of a core while the main run's benches were busy, and at
+ss_hot it had not finished after its 30 minutes. core_coupling had no figure
+there, its planted layout fault could catch nothing, and the core's
+configuration failed. The block configurations run at normal priority again,
+as in the run of 800e6fe.
 
 ## Model bench runs side by side
 
