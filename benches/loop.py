@@ -90,10 +90,10 @@ def read_frequency(folder, name, vdd):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def band_table(includes, folder, vdd):
+def band_table(includes, folder, vdd, workers=BAND_WORKERS):
     # the eight runs lie on the loop's path at the start of CI, so they run four at a time
     runs = [(band, volts) for band in range(4) for volts in BAND_VOLTS]
-    with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         freqs = list(pool.map(lambda run: vco_frequency(includes, folder, run[0], run[1], vdd,
                                                         f"band{run[0]}_{int(run[1] * 1000)}"), runs))
     table = {band: (freqs[2 * band], freqs[2 * band + 1]) for band in range(4)}

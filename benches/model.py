@@ -33,7 +33,8 @@ FIT_TOLERANCE = 0.25
 LOCK_TOLERANCE = 2e-4
 LOCK_STEPS = 6
 DUTY_STOP = 160e-9
-JOBS = 2
+# one run at a time, so that the loop bench beside it keeps its cores
+JOBS = 1
 
 
 def includes():
@@ -442,7 +443,7 @@ def main():
     record.update(pump=parts["pump"], pulse=widths, icp=icp)
 
     # vco per N
-    table = loop.band_table(loop.signoff_includes(), folder / "bands", vdd)
+    table = loop.band_table(loop.signoff_includes(), folder / "bands", vdd, JOBS)
     stage, stages = ring_stage()
     record["divides"] = {}
     impedance = lambda f: loopmodel.interpolate_complex(lf["frequency"], lf["z"], f)  # noqa: E731
@@ -463,8 +464,7 @@ def main():
         model = loopmodel.Loop(icp=icp, kvco=kvco, divide=divide, impedance=impedance)
         return at_n, loopmodel.evaluate(model, sources(parts, widths, lf, at_n))
 
-    # the three divide words are independent, so their VCO runs go side by side
-    with ThreadPoolExecutor(len(DIVIDES)) as pool:
+    with ThreadPoolExecutor(JOBS) as pool:
         found = list(pool.map(at_divide, DIVIDES))
 
     results = []

@@ -230,3 +230,9 @@ other simulations it took 3.5 minutes (11 minutes of CPU), and every figure it
 printed equalled that of the CI run (`signoff sim signoff/krespur.toml model
 --corner tt`). A planted fault aimed at the model bench then costs a few
 minutes a corner after the loop bench has ended.
+
+In the `.ci/run` of fa40220 those side-by-side runs lifted the machine's load
+to about 38 for ten minutes beside the loop corners, and the loop bench took
+100 minutes at tt and 101 at ff_cold (87 and 90 at ss_hot and ss_cold), close
+to its limit of 110. The model bench's runs are one at a time again (JOBS),
+with the band table shared, so that the loop keeps its cores.
