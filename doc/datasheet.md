@@ -32,9 +32,17 @@ capacitor through hold to a level near the middle of the control range and
 the PFD is held in reset, so the loop starts from that level. After preset
 the PFD compares the reference with the divider's fb and the loop locks.
 
+en must rise after vdd is within 1.08 to 1.32 V and ibias flows, and the lock
+time is counted from en rising. A preset made while the supply is still rising
+does not set the filter's level, so with en tied to a supply that rises over
+microseconds the loop locks later than the lock time allows.
+
 The band word is static and is chosen for each corner and target. For a
 target f the band is the one that maximises min(f / f(0.3 V), f(0.75 V) / f),
-and no band is chosen where that margin is under 3%.
+and no band is chosen where that margin is under 3%. The word holds its
+target near the temperature at which it is chosen. Held while the temperature
+moves across -40 to 125 C it can leave the target outside the band, so it is
+chosen again when the temperature moves.
 
 ## Pins
 
@@ -42,7 +50,7 @@ and no band is chosen where that margin is under 3%.
 |---|---|---|
 | ref_in | input | 25 MHz reference, driven through 50 ohm |
 | ibias | input | 20 uA bias current, sunk by the bench |
-| en | input | enable, active high |
+| en | input | enable, active high, raised after vdd is in range |
 | band0, band1 | input | static VCO band word |
 | n5 to n0 | input | divide word N; N outside 24 to 36 is clamped and odd N is rounded down |
 | clk_out | output | output clock, drives a sg13g2_buf_8 clock buffer |
@@ -362,8 +370,9 @@ would resolve.
 
 The window is not settled at tt, ss_hot and ss_cold: the ripple changes
 between its two halves by 8.9, 2.1 and 3.1 dB against the 1 dB that the
-project holds it to (0.8 dB at ff_cold), so these spurs read high by the
-decaying part. The spurs at 50 and 75 MHz lie above the reference spur,
+project holds it to (0.8 dB at ff_cold), so these spurs and the edge error
+below are those of a loop that is still settling, and can be higher once it
+has settled. The spurs at 50 and 75 MHz lie above the reference spur,
 because the notch takes out only the 25 MHz component.
 
 The periodic edge error is the output's rising edges over the spur window
@@ -371,7 +380,8 @@ against an ideal clock of their mean period, folded over one reference period
 (N = 32 output periods). It is the edge error that a DPWM phase sees from the
 reference spur, its harmonics and the even/odd difference together (loop
 bench's output edges of the `.ci/run` of 30de99b, measured by
-measure.periodic_edge_error):
+measure.periodic_edge_error), of a loop that is still settling, so it can be
+higher once the loop has settled:
 
 | Corner | Peak to peak | rms |
 |---|---|---|

@@ -115,7 +115,8 @@ at 4.0 us. vctrl itself stood within 1 mV of its locked 0.4365 V from 1 us
 on, so the decaying ripple is the pump's pulses shrinking while the loop's
 phase still settles. Extrapolated at the same rate, a run to 4.6 us would not
 settle it either, so the stop stays at 3.6 us, the row spur_window_settled stays open, and
-the spur and harmonic figures read high by the unsettled part.
+the spur and harmonic figures are those of a loop that is still settling,
+and can be higher once it has settled.
 
 ## After the quieter V-to-I
 
