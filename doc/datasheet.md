@@ -380,8 +380,7 @@ against an ideal clock of their mean period, folded over one reference period
 (N = 32 output periods). It is the edge error that a DPWM phase sees from the
 reference spur, its harmonics and the even/odd difference together (loop
 bench's output edges of the `.ci/run` of 30de99b, measured by
-measure.periodic_edge_error), of a loop that is still settling, so it can be
-higher once the loop has settled:
+measure.periodic_edge_error), of a loop still settling, like the spurs above:
 
 | Corner | Peak to peak | rms |
 |---|---|---|
